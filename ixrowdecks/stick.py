@@ -1,0 +1,584 @@
+"""Stick diagram compiler: text sticks on a column grid to GDS, every dimension from the rule table."""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+GRID = 5
+
+
+class StickError(Exception):
+    pass
+
+
+def load_table(path):
+    try:
+        from ixrowdecks import rules
+    except ImportError:
+        rules = None
+    if rules is not None and hasattr(rules, "load"):
+        return rules.load(path)
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def nm(value):
+    result = int(round(value / DBU))
+    if result % GRID:
+        raise StickError(f"{value} um is off the {GRID} nm grid")
+    return result
+
+
+def snap_up(value):
+    return int(math.ceil(value / GRID)) * GRID
+
+
+def snap_down(value):
+    return int(math.floor(value / GRID)) * GRID
+
+
+# parsed stick
+
+@dataclass
+class Stick:
+    name: str = ""
+    sites: int = 0
+    columns: list = field(default_factory=list)
+    bands: dict = field(default_factory=dict)
+    widths: dict = field(default_factory=dict)
+    polys: list = field(default_factory=list)
+    wires: list = field(default_factory=list)
+    pins: list = field(default_factory=list)
+    tie: tuple = None
+    source: str = ""
+
+
+def parse(text, source="<stick>"):
+    stick = Stick(source=source)
+    lines = {}
+
+    def fail(number, message):
+        raise StickError(f"{source}:{number}: {message}")
+
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        keyword, args = words[0], words[1:]
+        lines.setdefault(keyword, number)
+
+        if keyword == "cell":
+            if len(args) != 1 or stick.name:
+                fail(number, "cell takes one name, once")
+            stick.name = args[0]
+        elif keyword == "sites":
+            if len(args) != 1 or not args[0].isdigit() or int(args[0]) < 1:
+                fail(number, "sites takes one positive whole number")
+            stick.sites = int(args[0])
+        elif keyword == "columns":
+            if not args or any(kind not in ("c", "g", "b") for kind in args):
+                fail(number, "columns are c (contact), g (gate) or b (break)")
+            stick.columns = args
+        elif keyword in ("p", "n"):
+            if not stick.columns:
+                fail(number, f"{keyword} band before columns")
+            if len(args) != len(stick.columns):
+                fail(number, f"{keyword} band names {len(args)} nets for {len(stick.columns)} columns")
+            for kind, net in zip(stick.columns, args):
+                if kind == "b" and net != "-":
+                    fail(number, f"break column carries net {net}")
+            stick.bands[keyword] = args
+        elif keyword == "size":
+            if len(args) % 2 or not args:
+                fail(number, "size takes band and width pairs, as in 'size p 1.5 n 1.0'")
+            for band, width in zip(args[0::2], args[1::2]):
+                if band not in ("p", "n"):
+                    fail(number, f"unknown band {band}")
+                try:
+                    stick.widths[band] = float(width)
+                except ValueError:
+                    fail(number, f"width {width} is not a number")
+                if not math.isfinite(stick.widths[band]) or stick.widths[band] <= 0:
+                    fail(number, f"width {width} is not a positive number")
+        elif keyword == "poly":
+            # poly gK[.p|.n] y N
+            if len(args) != 3 or args[1] != "y" or not args[2].isdigit():
+                fail(number, "poly takes 'gK y N' or 'gK.p y N'")
+            stick.polys.append((number, args[0], int(args[2])))
+        elif keyword == "metal1":
+            if len(args) < 3:
+                fail(number, "metal1 takes a net and at least two points")
+            stick.wires.append((number, args[0], args[1:]))
+        elif keyword == "pin":
+            # pin NET track K y N [h|v]
+            if len(args) not in (5, 6) or args[1] != "track" or args[3] != "y" \
+                    or not args[2].isdigit() or not args[4].isdigit() \
+                    or (len(args) == 6 and args[5] not in ("h", "v")):
+                fail(number, "pin takes 'NET track K y N [h|v]'")
+            orientation = args[5] if len(args) == 6 else "v"
+            stick.pins.append((number, args[0], int(args[2]), int(args[4]), orientation))
+        elif keyword == "tie":
+            if len(args) != 2:
+                fail(number, "tie takes the n-tie net and the p-tie net")
+            stick.tie = (number, args[0], args[1])
+        else:
+            fail(number, f"unknown statement '{keyword}'")
+
+    if not stick.name:
+        raise StickError(f"{source}: no cell statement")
+    if stick.columns:
+        for band in ("p", "n"):
+            if band not in stick.bands:
+                raise StickError(f"{source}: no {band} band for the columns")
+            if any(net != "-" for net, kind in zip(stick.bands[band], stick.columns) if kind != "b") \
+                    and band not in stick.widths:
+                raise StickError(f"{source}:{lines.get('columns')}: no size for the {band} band")
+    elif not stick.tie:
+        if stick.sites == 0:
+            raise StickError(f"{source}: a cell without columns or a tie needs sites")
+    return stick
+
+
+# geometry
+
+class Cell:
+    def __init__(self, table, stick):
+        self.table = table
+        self.stick = stick
+        self.rule = {key: nm(value) for key, value in table["drawing"].items()}
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(stick.name)
+        self.layers = {name: self.layout.layer(*pair) for name, pair in table["layers"].items()}
+        self.metal = {}
+        self.poly = {}
+        self.contacts = db.Region()
+        self.activ = db.Region()
+        self.psd = db.Region()
+        self.psd_holes = db.Region()
+        self.pins = []
+
+    def add_metal(self, net, box):
+        self.metal.setdefault(net, db.Region()).insert(box)
+
+    def add_poly(self, net, box):
+        self.poly.setdefault(net, db.Region()).insert(box)
+
+    def rails(self):
+        return {"VSS": nm(self.table["rails"]["vss_y_um"]), "VDD": nm(self.table["rails"]["vdd_y_um"])}
+
+    def contact_stack(self, x, y0, y1, net):
+        size, space, enclose = self.rule["Cnt.a"], self.rule["Cnt.b"], self.rule["Cnt.c"]
+        low, high = y0 + enclose, y1 - enclose
+
+        # keep a signal's contact metal a metal space off both rails
+        if net not in self.rails():
+            half_rail = nm(self.table["rails"]["width_um"]) // 2
+            clear = self.rule["M1.b"] + self.rule["M1.c1"]
+            low = max(low, self.rails()["VSS"] + half_rail + clear)
+            high = min(high, self.rails()["VDD"] - half_rail - clear)
+        room = high - low
+        count = (room + space) // (size + space)
+        if count < 1:
+            raise StickError(f"{self.stick.source}: diffusion of {(y1 - y0) * DBU:.3f} um holds no contact")
+        span = count * size + (count - 1) * space
+        start = low + snap_down((room - span) // 2)
+        centres = [start + size // 2 + k * (size + space) for k in range(count)]
+        for yc in centres:
+            self.contacts.insert(db.Box(x - size // 2, yc - size // 2, x + size // 2, yc + size // 2))
+        return centres[0] - size // 2, centres[-1] + size // 2
+
+
+def column_positions(cell):
+    stick, rule = cell.stick, cell.rule
+    half_contact = rule["Cnt.a"] // 2
+    contact_to_gate = half_contact + rule["Cnt.f"]
+    half_gate = max(rule["gate_length_nmos_um"], rule["gate_length_pmos_um"]) // 2
+    diff_past_contact = half_contact + rule["Cnt.c"]
+    pitch = {
+        ("c", "g"): contact_to_gate + half_gate,
+        ("g", "g"): 2 * half_gate + rule["Gat.b1"],
+        ("c", "c"): 2 * diff_past_contact + rule["Act.b"],
+        ("c", "b"): diff_past_contact + (rule["Act.b"] + 1) // 2,
+        ("b", "b"): rule["Act.b"],
+        ("g", "b"): half_gate + rule["Gat.b1"],
+    }
+    edge = nm(cell.table["edges"]["Activ.drawing"])
+    first = stick.columns[0]
+    x = snap_up(edge + (diff_past_contact if first == "c" else half_gate + rule["Gat.d"]))
+    positions = [x]
+    for left, right in zip(stick.columns, stick.columns[1:]):
+        key = (left, right) if (left, right) in pitch else (right, left)
+        x += snap_up(pitch[key])
+        positions.append(x)
+    return positions
+
+
+def band_extent(cell, band):
+    low, high = (nm(value) for value in cell.table["bands"][f"{band}_um"])
+    width = nm(cell.stick.widths[band])
+    if width > high - low:
+        raise StickError(f"{cell.stick.source}: {band} width {width * DBU:.3f} um exceeds the "
+                         f"{band} band of {(high - low) * DBU:.3f} um")
+    if band == "n":
+        return low, low + width
+    return high - width, high
+
+
+def draw_devices(cell, xs):
+    stick, rule = cell.stick, cell.rule
+    strap = rule["strap_width_um"]
+    endcap = rule["M1.c1"]
+    half_contact = rule["Cnt.a"] // 2
+    diff_past_contact = half_contact + rule["Cnt.c"]
+    stacks = {}
+    gates = {}
+
+    for band in ("p", "n"):
+        nets = stick.bands[band]
+        if all(net == "-" for net in nets):
+            continue
+        y0, y1 = band_extent(cell, band)
+        length = rule[f"gate_length_{'pmos' if band == 'p' else 'nmos'}_um"]
+
+        # strips of diffusion
+        index = 0
+        while index < len(nets):
+            if nets[index] == "-" or stick.columns[index] == "b":
+                index += 1
+                continue
+            if stick.columns[index] != "c":
+                raise StickError(f"{stick.source}: {band} diffusion starts on gate column {index + 1}")
+            end = index
+            while end + 1 < len(nets) and nets[end + 1] != "-" and stick.columns[end + 1] != "b" \
+                    and not (stick.columns[end] == "c" and stick.columns[end + 1] == "c"):
+                end += 1
+            if stick.columns[end] != "c":
+                raise StickError(f"{stick.source}: {band} diffusion ends on gate column {end + 1}")
+            cell.activ.insert(db.Box(xs[index] - diff_past_contact, y0, xs[end] + diff_past_contact, y1))
+            index = end + 1
+
+        # contacts and gates
+        for column, (kind, net) in enumerate(zip(stick.columns, nets)):
+            if net == "-" or kind == "b":
+                continue
+            x = xs[column]
+            if kind == "c":
+                bottom, top = cell.contact_stack(x, y0, y1, net)
+                box = db.Box(x - strap // 2, bottom - endcap, x + strap // 2, top + endcap)
+                cell.add_metal(net, box)
+                stacks[(column, band)] = (net, box)
+            else:
+                cap = rule["Gat.c"]
+                gates[(column, band)] = (net, db.Box(x - length // 2, y0 - cap, x + length // 2, y1 + cap))
+    return stacks, gates
+
+
+def draw_poly(cell, xs, gates):
+    stick, rule = cell.stick, cell.rule
+    half_pad = rule["Cnt.a"] // 2 + rule["Cnt.d"]
+    pads = {}
+
+    # poly contacts
+    contacts = {}
+    for number, ref, track in stick.polys:
+        if not ref.startswith("g"):
+            raise StickError(f"{stick.source}:{number}: poly contact '{ref}' is not a gate column")
+        name, _, band = ref[1:].partition(".")
+        if not name.isdigit() or not 1 <= int(name) <= len(xs) or stick.columns[int(name) - 1] != "g":
+            raise StickError(f"{stick.source}:{number}: '{ref}' names no gate column")
+        column = int(name) - 1
+        bands = [band] if band else [b for b in ("p", "n") if (column, b) in gates]
+        if band and (column, band) not in gates:
+            raise StickError(f"{stick.source}:{number}: column {column + 1} has no {band} gate")
+        if not bands:
+            raise StickError(f"{stick.source}:{number}: column {column + 1} has no gate")
+        y = track * nm(cell.table["pins"]["track_y_pitch_um"]) + nm(cell.table["pins"]["track_y_offset_um"])
+        contacts[(column, band or None)] = (number, y, bands)
+
+    # merge each gate column into poly pieces
+    for column, kind in enumerate(stick.columns):
+        if kind != "g":
+            continue
+        pieces = [(band,) + gates[(column, band)] for band in ("p", "n") if (column, band) in gates]
+        nets = {net for _, net, _ in pieces}
+        joined = len(pieces) == 2 and len(nets) == 1
+        for key, (number, y, bands) in contacts.items():
+            if key[0] != column:
+                continue
+            net = gates[(column, bands[0])][0]
+            if len(bands) == 2 and not joined:
+                raise StickError(f"{stick.source}:{number}: column {column + 1} is split, name the band")
+            pad = db.Box(xs[column] - half_pad, y - half_pad, xs[column] + half_pad, y + half_pad)
+            cell.contacts.insert(db.Box(xs[column] - rule["Cnt.a"] // 2, y - rule["Cnt.a"] // 2,
+                                        xs[column] + rule["Cnt.a"] // 2, y + rule["Cnt.a"] // 2))
+            pads[f"g{column + 1}" + (f".{key[1]}" if key[1] else "")] = (net, xs[column], y)
+            for band in bands:
+                gate = gates[(column, band)][1]
+                cell.add_poly(net, db.Box(gate.left, min(gate.bottom, pad.bottom), gate.right,
+                                          max(gate.top, pad.top)))
+        for band, net, box in pieces:
+            cell.add_poly(net, box)
+        if joined:
+            boxes = [box for _, _, box in pieces]
+            cell.add_poly(pieces[0][1], db.Box(boxes[0].left, min(b.bottom for b in boxes),
+                                               boxes[0].right, max(b.top for b in boxes)))
+    return pads
+
+
+def point(cell, xs, stacks, pads, token, number):
+    stick = cell.stick
+    pitch_y = nm(cell.table["pins"]["track_y_pitch_um"])
+    offset_y = nm(cell.table["pins"]["track_y_offset_um"])
+    pitch_x = nm(cell.table["pins"]["track_x_pitch_um"])
+    offset_x = nm(cell.table["pins"]["track_x_offset_um"])
+
+    def bad(message):
+        raise StickError(f"{stick.source}:{number}: {message}")
+
+    if token in pads:
+        return pads[token][1], pads[token][2], pads[token][0]
+    head, _, tail = token.partition(".")
+    if not tail:
+        bad(f"point '{token}' is not cK.p, cK.n, cK.yN, tK.yN or a poly contact")
+    if head[0] in "cg" and head[1:].isdigit():
+        column = int(head[1:]) - 1
+        if not 0 <= column < len(xs):
+            bad(f"column {column + 1} does not exist")
+        if tail in ("p", "n"):
+            if (column, tail) not in stacks:
+                bad(f"'{token}' has no contact")
+            net, box = stacks[(column, tail)]
+            return xs[column], box.center().y, net
+        if tail[0] == "y" and tail[1:].isdigit():
+            return xs[column], offset_y + int(tail[1:]) * pitch_y, None
+    if head[0] == "t" and head[1:].isdigit() and tail[0] == "y" and tail[1:].isdigit():
+        return offset_x + int(head[1:]) * pitch_x, offset_y + int(tail[1:]) * pitch_y, None
+    bad(f"point '{token}' is not cK.p, cK.n, cK.yN, tK.yN or a poly contact")
+
+
+def draw_wires(cell, xs, stacks, pads):
+    stick = cell.stick
+    half = cell.rule["strap_width_um"] // 2
+    for number, net, tokens in stick.wires:
+        points = [point(cell, xs, stacks, pads, token, number) for token in tokens]
+        for x, y, owner in points:
+            if owner is not None and owner != net:
+                raise StickError(f"{stick.source}:{number}: wire of {net} lands on {owner}")
+        for (x0, y0, _), (x1, y1, _) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise StickError(f"{stick.source}:{number}: wire of {net} bends between two points")
+            cell.add_metal(net, db.Box(min(x0, x1) - half, min(y0, y1) - half,
+                                       max(x0, x1) + half, max(y0, y1) + half))
+    for token, (net, x, y) in pads.items():
+        half_pad = cell.rule["Cnt.a"] // 2 + cell.rule["M1.c1"]
+        cell.add_metal(net, db.Box(x - half_pad, y - half_pad, x + half_pad, y + half_pad))
+
+
+def draw_pins(cell):
+    stick, table = cell.stick, cell.table
+    access = [nm(value) for value in table["pins"]["access_um"]]
+    pitch_y = nm(table["pins"]["track_y_pitch_um"])
+    offset_y = nm(table["pins"]["track_y_offset_um"])
+    pitch_x = nm(table["pins"]["track_x_pitch_um"])
+    offset_x = nm(table["pins"]["track_x_offset_um"])
+    for number, net, track, row, orientation in stick.pins:
+        x = offset_x + track * pitch_x
+        y = offset_y + row * pitch_y
+        long_side, short_side = max(access), min(access)
+        dx, dy = (long_side, short_side) if orientation == "h" else (short_side, long_side)
+        box = db.Box(x - dx // 2, y - dy // 2, x + dx - dx // 2, y + dy - dy // 2)
+        if net not in cell.metal:
+            raise StickError(f"{stick.source}:{number}: pin {net} has no metal")
+        cell.add_metal(net, box)
+        cell.pins.append((net, x, y))
+
+
+def draw_supplies(cell, xs, stacks, width):
+    table, stick = cell.table, cell.stick
+    rail = nm(table["rails"]["width_um"])
+    rails = cell.rails()
+    for net, y in rails.items():
+        cell.add_metal(net, db.Box(0, y - rail // 2, width, y + rail // 2))
+        cell.pins.append((net, width // 2, y))
+    for (column, band), (net, box) in stacks.items():
+        if net in rails:
+            y = rails[net]
+            cell.add_metal(net, db.Box(box.left, min(box.bottom, y), box.right, max(box.top, y)))
+
+
+def draw_tie(cell, width):
+    table, stick, rule = cell.table, cell.stick, cell.rule
+    number, nnet, pnet = stick.tie
+    taps = table["taps"]
+    wells = table["wells"]
+    band_bottom, band_top = (nm(value) for value in wells["psd_bands"][0])
+    nwell_bottom = nm(wells["nwell_bottom_um"])
+    endcap = rule["M1.c1"]
+    rails = cell.rails()
+
+    # n-tie in a hole of the pSD band
+    hole = db.Box(rule["pSD.a"], band_bottom + rule["pSD.a"], width - rule["pSD.a"], band_top - rule["pSD.a"])
+    ntie = db.Box(hole.left + rule["pSD.d1"],
+                  max(hole.bottom + rule["pSD.d1"], nwell_bottom + rule["NW.e1"]),
+                  hole.right - rule["pSD.d1"],
+                  min(hole.top - rule["pSD.d1"], nm(taps["ntie_top_max_um"])))
+    cell.psd_holes.insert(hole)
+
+    # p-tie on a pSD island
+    island_bottom = nm(taps["ptie_psd_bottom_um"])
+    side = nm(taps["ptie_psd_side_um"])
+    ptie_top = nwell_bottom - rule["NW.f1"]
+    ptie = db.Box(side + rule["pSD.c1"], island_bottom + rule["pSD.c1"], width - side - rule["pSD.c1"], ptie_top)
+    cell.psd.insert(db.Box(side, island_bottom, width - side, ptie_top + rule["pSD.c1"]))
+
+    for net, tie in ((nnet, ntie), (pnet, ptie)):
+        if net not in rails:
+            raise StickError(f"{stick.source}:{number}: tie net {net} is not a rail")
+        if tie.width() <= 0 or tie.height() <= 0:
+            raise StickError(f"{stick.source}:{number}: no room for the {net} tie in {width * DBU:.2f} um")
+        cell.activ.insert(tie)
+        size, space = rule["Cnt.a"], rule["Cnt.b"]
+        columns = (tie.width() - 2 * rule["Cnt.c"] + space) // (size + space)
+        rows = (tie.height() - 2 * rule["Cnt.c"] + space) // (size + space)
+        if columns < 1 or rows < 1:
+            raise StickError(f"{stick.source}:{number}: the {net} tie holds no contact")
+        span_x = columns * size + (columns - 1) * space
+        span_y = rows * size + (rows - 1) * space
+        x0 = tie.left + snap_down((tie.width() - span_x) // 2)
+        y0 = tie.bottom + snap_down((tie.height() - span_y) // 2)
+        for i in range(columns):
+            for j in range(rows):
+                left, bottom = x0 + i * (size + space), y0 + j * (size + space)
+                cell.contacts.insert(db.Box(left, bottom, left + size, bottom + size))
+        cover = db.Box(x0 - endcap, y0 - endcap, x0 + span_x + endcap, y0 + span_y + endcap)
+        y = rails[net]
+        cell.add_metal(net, db.Box(cover.left, min(cover.bottom, y), cover.right, max(cover.top, y)))
+
+
+def check_nets(cell, layer, shapes):
+    space = cell.rule["M1.b"] if layer == "Metal1" else cell.rule["Gat.b"]
+    nets = sorted(shapes)
+    for i, first in enumerate(nets):
+        for second in nets[i + 1:]:
+            near = shapes[first].merged().separation_check(shapes[second].merged(), space)
+            touching = shapes[first].merged() & shapes[second].merged()
+            if not touching.is_empty() or not near.is_empty():
+                raise StickError(f"{cell.stick.source}: {layer} of {first} and {second} "
+                                 f"are closer than {space * DBU:.2f} um")
+
+
+def compile_stick(table, stick):
+    cell = Cell(table, stick)
+    rule = cell.rule
+    xs = column_positions(cell) if stick.columns else []
+    stacks, gates = draw_devices(cell, xs) if stick.columns else ({}, {})
+    pads = draw_poly(cell, xs, gates) if stick.columns else {}
+    draw_wires(cell, xs, stacks, pads)
+
+    # width from the drawn content
+    edges = table["edges"]
+    right = 0
+    for region, name in ((cell.activ, "Activ.drawing"),
+                         (sum((r for r in cell.poly.values()), db.Region()), "GatPoly.drawing"),
+                         (sum((r for r in cell.metal.values()), db.Region()), "Metal1.drawing")):
+        if not region.is_empty():
+            right = max(right, region.bbox().right + nm(edges[name]))
+    site = nm(table["row"]["site_width_um"])
+    for number, net, track, row, orientation in stick.pins:
+        right = max(right, nm(table["pins"]["track_x_offset_um"]) + track * nm(table["pins"]["track_x_pitch_um"])
+                    + max(nm(v) for v in table["pins"]["access_um"]) // 2 + nm(edges["Metal1.drawing"]))
+    sites = max(1, -(-right // site))
+    if stick.sites:
+        if stick.sites < sites:
+            raise StickError(f"{stick.source}: content needs {sites} sites, the stick gives {stick.sites}")
+        sites = stick.sites
+    width = sites * site
+
+    if stick.tie:
+        draw_tie(cell, width)
+    draw_pins(cell)
+    draw_supplies(cell, xs, stacks, width)
+    check_nets(cell, "Metal1", cell.metal)
+    check_nets(cell, "GatPoly", cell.poly)
+    write_template(cell, width)
+    return cell
+
+
+def write_template(cell, width):
+    table, top, layers = cell.table, cell.top, cell.layers
+    height = nm(table["row"]["height_um"])
+    wells = table["wells"]
+
+    def put(name, region):
+        top.shapes(layers[name]).insert(region.merged())
+
+    # drawn content
+    put("Activ.drawing", cell.activ)
+    put("GatPoly.drawing", sum(cell.poly.values(), db.Region()))
+    put("Cont.drawing", cell.contacts)
+    put("Metal1.drawing", sum(cell.metal.values(), db.Region()))
+
+    # wells, implant and oxide
+    side = nm(wells["nwell_side_um"])
+    put("NWell.drawing", db.Region(db.Box(-side, nm(wells["nwell_bottom_um"]), width + side,
+                                          nm(wells["nwell_top_um"]))))
+    psd_side = nm(wells["psd_side_um"])
+    bands = db.Region()
+    for bottom, top_edge in wells["psd_bands"]:
+        bands.insert(db.Box(-psd_side, nm(bottom), width + psd_side, nm(top_edge)))
+    put("pSD.drawing", (bands - cell.psd_holes) + cell.psd)
+    oxide = wells["thick_oxide"]
+    if oxide != "none":
+        grow = nm(oxide["grow_um"])
+        put("ThickGateOx.drawing", db.Region(db.Box(-grow, -grow, width + grow, height + grow)))
+    put("prBoundary.boundary", db.Region(db.Box(0, 0, width, height)))
+
+    # pins and labels
+    pin_layer = layers[table["pins"]["pin_layer"]]
+    label_layer = layers[table["pins"]["label_layer"]]
+    for net, x, y in cell.pins:
+        top.shapes(pin_layer).insert(cell.metal[net].merged())
+        top.shapes(label_layer).insert(db.Text(net, db.Trans(x, y)))
+    seen = set()
+    for net, x, y in list(cell.pins):
+        if net in seen:
+            raise StickError(f"{cell.stick.source}: pin {net} is named twice")
+        seen.add(net)
+
+
+def build(table, stick_path, out_dir):
+    text = Path(stick_path).read_text()
+    stick = parse(text, str(stick_path))
+    cell = compile_stick(table, stick)
+    out = Path(out_dir) / f"{stick.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(out))
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ixrowdecks.stick")
+    parser.add_argument("--rules", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("sticks", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        table = load_table(args.rules)
+        for path in args.sticks:
+            print(build(table, path, args.out))
+    except (StickError, OSError) as error:
+        print(f"stick: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
