@@ -424,8 +424,9 @@ def draw_tie(cell, width):
     endcap = rule["M1.c1"]
     rails = cell.rails()
 
-    # n-tie in a hole of the pSD band
-    hole = db.Box(rule["pSD.a"], band_bottom + rule["pSD.a"], width - rule["pSD.a"], band_top - rule["pSD.a"])
+    # n-tie in a hole of the pSD band, clear of the neighbours' pSD overhang
+    inset = max(rule["pSD.a"], nm(wells["psd_side_um"]))
+    hole = db.Box(inset, band_bottom + rule["pSD.a"], width - inset, band_top - rule["pSD.a"])
     ntie = db.Box(hole.left + rule["pSD.d1"],
                   max(hole.bottom + rule["pSD.d1"], nwell_bottom + rule["NW.e1"]),
                   hole.right - rule["pSD.d1"],
@@ -517,8 +518,14 @@ def write_template(cell, width):
     height = nm(table["row"]["height_um"])
     wells = table["wells"]
 
+    # a polygon with a hole goes to GDS as a keyhole, which the kit's deck misreads, so holes are cut apart
     def put(name, region):
-        top.shapes(layers[name]).insert(region.merged())
+        for polygon in region.merged().each():
+            if polygon.holes():
+                for part in polygon.decompose_trapezoids():
+                    top.shapes(layers[name]).insert(part)
+            else:
+                top.shapes(layers[name]).insert(polygon)
 
     # drawn content
     put("Activ.drawing", cell.activ)

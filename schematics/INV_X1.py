@@ -1,0 +1,14 @@
+import hdl21 as h
+from ihp_hdl21.pdk_data import IhpMosHvParams
+from ihp_hdl21.primitives import HV_NMOS, HV_PMOS
+
+
+@h.module
+class INV_X1:
+    A = h.Input()
+    Y = h.Output()
+    VDD = h.Inout()
+    VSS = h.Inout()
+
+    MN0 = HV_NMOS(IhpMosHvParams(w=1.0, l=0.45))(d=Y, g=A, s=VSS, b=VSS)
+    MP0 = HV_PMOS(IhpMosHvParams(w=1.5, l=0.45))(d=Y, g=A, s=VDD, b=VDD)
