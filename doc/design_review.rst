@@ -1,0 +1,112 @@
+Design review
+=============
+
+Each finding of the review of the plan is listed with the fix that the library carries and the test or run
+that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. R13 was found by
+signoff's drc check on the first TAP layout. S1 to S4 are the cases of a second review of the plan.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A TAP's p-tie pSD 0.10 um above the VSS rail centre gives 0.20 um of pSD space to the flipped TAP below
+       (pSD.b asks 0.31 um). An n-tie up to 5.01 um is 0.06 um from its mirror (Act.b). A FILL2 without pSD
+       leaves 0.16 um between its neighbours' overhangs.
+     - The p-tie pSD starts 0.16 um above the rail centre and 0.155 um in from the sides. The n-tie ends at
+       4.70 um.
+     - ``tests/cases/rows/r1_tap_stack.rows`` through the kit's DRC in ``tests/test_rows.py``, and signoff's
+       abutment check. The FILL2 case waits for FILL2 (``plan:cell:FILL2``).
+   * - R2
+     - ff was declared without a Liberty file, so every cell failed there and fast-corner hold was never taken.
+     - Only tt and ss are declared.
+     - ``signoff/ixrow33.limits.toml``; ff is ``plan:corner:ff``.
+   * - R3
+     - Characterisation counted 14,888 ngspice runs for two corners, far past the CI budget.
+     - A counted budget of 1,500 runs a corner.
+     - ``plan:view:liberty``.
+   * - R4
+     - A tap rule that counts only ties of the same row leaves cells at row starts 38.9 um from a tie, while
+       LU.a and LU.b pass.
+     - The policy is the kit's, any tie of the shared well, in the table's ``taps`` group.
+     - ``plan:deck:row.drc`` and ``plan:tile:tap-distance``.
+   * - R5
+     - Tapless cells give unmatched bodies in extraction, which would stop every later step.
+     - ``[library] tap = "TAP"`` in ``signoff/ixrow33.toml``.
+     - ``signoff extract`` on INV_X1, then signoff's lvs for all four cells in CI.
+   * - R6
+     - One inversion on CFG_WE leaves every latch transparent while the chain shifts.
+     - An even number of inversions on the write-enable path.
+     - ``plan:tile:icarus``.
+   * - R7
+     - Python's JSON takes NaN, Infinity, 1e400 and duplicate keys, and an empty layout passes every deck.
+     - ``ixrowdecks/rules.py`` refuses them all against ``rules/schema.json``.
+     - ``tests/test_rules.py`` on every table in ``tests/cases/tables``. The Ruby reader and the deck cases are
+       ``plan:deck:ruby-validator`` and ``plan:deck:empty-layout``.
+   * - R8
+     - A table of the kit's own rows (two pSD bands, no thick oxide, tapped cells) did not fit the schema.
+     - The schema has a list of pSD bands, thick oxide ``none`` and a tapped policy.
+     - A kit-style table loads in ``tests/test_rules.py``; ``plan:deck:sg13g2_stdcell``.
+   * - R9
+     - A tile that needs every cell cannot be built while only the central cells exist.
+     - The tile netlist is written from the configured cells.
+     - ``plan:tile:first``.
+   * - R10
+     - A block mixing both libraries needs NW.b1 (1.80 um of PWell) between 3.3 V and 1.2 V NWells.
+     - Cell boxes of the two libraries at least 2.66 um apart.
+     - Stated in ``doc/row_template.rst``. No test, because the project never mixes the libraries.
+   * - R11
+     - The reason given for a gmin of 1e-15 S was false: INV_X1 leakage is the same at both values.
+     - Leakage at the configured gmin and at 1e-15 S must agree.
+     - ``plan:study:leakage``.
+   * - R12
+     - A TAP without pSD in its upper band let the neighbours' pSD corners meet the row above 0.16 um apart
+       (pSD.b).
+     - Every cell draws the whole pSD band, and the n-tie sits in a hole away from every side.
+     - ``tests/cases/rows/mixed.rows`` through the kit's DRC, and signoff's abutment check.
+   * - R13
+     - The pSD hole of the TAP started 0.31 um in from its sides (pSD.a), but a neighbour's band reaches 0.40 um
+       into the TAP and covered the edge of the n-tie (pSD.e and Cnt.g1 in the kit's extra rules).
+     - The hole starts at the larger of pSD.a and the pSD side overhang.
+     - signoff's drc and abutment checks.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - ID
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - Two cells each clean alone, with Metal1 0.05 um inside a shared side, are 0.10 um apart in a row, and no
+       rule of the plan kept shapes off the sides.
+     - The table's ``edges`` group (Activ 0.105, GatPoly 0.125, Metal1 0.09 um), which the stick compiler obeys.
+     - ``tests/test_rows.py`` shows the pair at 0.05 um failing M1.b in the kit's DRC and at 0.09 um passing;
+       ``tests/test_stick.py`` holds every drawn layer to its clearance. The deck rule is
+       ``plan:deck:row.drc``.
+   * - S2
+     - No minimum pulse width for WE or CLK is characterised, so a write enable too short to flip a latch
+       passes timing.
+     - Minimum WE high width and CLK high and low widths at every corner, in Liberty and the datasheets.
+     - ``plan:view:liberty``; the latches are ``plan:cell:CFGLAT`` and ``plan:cell:CFGDFF``.
+   * - S3
+     - The LEF had no antenna data, so the router can see no antenna fault on a long wire to a small gate.
+     - ANTENNAGATEAREA on input pins and ANTENNADIFFAREA on output pins, taken from the layout.
+     - ``tests/test_lef.py`` against a hand calculation (1.125 um\ :sup:`2` of gate). The router's check on a
+       long net is ``plan:tile:antenna``.
+   * - S4
+     - The QA deck compares LEF pins with GDS pins in one direction, so a pin or cell missing from a view passes.
+     - The cell and pin name sets of GDS, LEF and Liberty are compared both ways first.
+     - The LEF writer already refuses a pin in PININFO without a shape and a shape without PININFO
+       (``tests/test_lef.py``). The deck is ``plan:deck:qa.py``.

@@ -1,0 +1,73 @@
+Stick diagrams
+==============
+
+A cell layout is written as a stick diagram on a column grid, and ``ixrowdecks/stick.py`` compiles it to GDS
+with klayout.db. A stick names nets, columns and tracks, never a coordinate in micrometres. Every dimension
+comes from the row table (``rules/ixrow33.json``), so a change of the template is a change of the table.
+
+.. code-block:: text
+
+   cell INV_X1
+   size p 1.50 n 1.00
+   columns c   g  c
+   p       VDD A  Y
+   n       VSS A  Y
+   poly g2 y 5
+   metal1 A g2 t0.y5
+   metal1 Y c3.p c3.n
+   pin A track 0 y 5
+   pin Y track 2 y 6
+
+``python -m ixrowdecks.stick --rules rules/ixrow33.json --out build/gds sticks/INV_X1.stick`` writes
+``build/gds/INV_X1.gds`` with one top cell of the cell's name.
+
+Statements
+----------
+
+=========================  ======================================================================================
+Statement                  Meaning
+=========================  ======================================================================================
+``cell NAME``              the cell name, once
+``sites N``                the least width in sites; the compiler refuses content that does not fit
+``size p W n W``           device widths in um of the p and n diffusion strips
+``columns K ...``          the column kinds from left to right: ``c`` contact, ``g`` gate, ``b`` break
+``p NET ...``              the net of each column in the p band: the contact's net or the gate's net, ``-`` for none
+``n NET ...``              the same for the n band
+``poly gK y N``            a poly contact on gate column K at horizontal track N (``gK.p`` or ``gK.n`` on a split gate)
+``metal1 NET P P ...``     a Metal1 wire of the strap width through the points, each step straight in x or in y
+``pin NET track K y N``    a pin landing on the crossing of vertical track K and horizontal track N (``h`` or ``v``)
+``tie NNET PNET``          the n-tie and p-tie of a tap cell, drawn to the template's tie rules
+=========================  ======================================================================================
+
+Points are ``cK.p`` and ``cK.n`` (the contact stack of column K in a band), ``cK.yN`` (column K's x on track N),
+``tK.yN`` (a track crossing) and ``gK`` (the poly contact of gate column K). Columns count from 1 and tracks from 0.
+
+Placement
+---------
+
+A diffusion strip runs over ``c (g c)*`` columns whose band nets are not ``-``. Two gate columns without a
+contact column between them are a series stack that shares diffusion, and two adjacent contact columns break
+the strip. Columns are placed at the least pitch the kit allows:
+
+===========  ===================================================  ==========
+Neighbours   Pitch                                                Value (um)
+===========  ===================================================  ==========
+c, g         Cnt.a / 2 + Cnt.f + gate length / 2                  0.415
+g, g         gate length + Gat.b1                                 0.70
+c, c         Cnt.a + 2 Cnt.c + Act.b                              0.51
+===========  ===================================================  ==========
+
+The first column is placed so that its diffusion keeps the Activ side clearance, and the width is rounded up
+to whole sites. The n strip starts at the bottom of the n band and the p strip ends at the top of the p band.
+A gate column with one net in both bands is one poly line; with two nets it is split, and each half takes its
+own poly contact. Source stacks on VDD or VSS are strapped into their rail. Each pin's Metal1 is repeated on the
+pin layer, and its text sits on the landing.
+
+Refusals
+--------
+
+The compiler stops with the file name and line number on a statement it does not know, a band with the wrong
+count of nets, a wire that bends between two points or lands on another net's contacts, a width that does not
+fit its band, diffusion that starts or ends on a gate, a pin with no metal and content wider than ``sites``. It
+also refuses Metal1 or GatPoly of two nets that come closer than M1.b or Gat.b. The cases are in
+``tests/cases/sticks``.

@@ -1,0 +1,57 @@
+# ixrowdecks
+
+ixrowdecks builds ixrow33, a 3.3 V cell library for IHP SG13G2 made only of sg13_hv_nmos and sg13_hv_pmos,
+and the rule decks that tell whether such a home-made library is usable in rows. Every layout is compiled
+from a stick diagram in sticks/, with every dimension taken from the row table rules/ixrow33.json. The
+schematics in schematics/ are Hdl21 modules and give the reference netlists in views/spice/. LVS compares the
+layout against them, and the netlist never comes from the layout.
+
+## Commands
+
+| Purpose | Command |
+|---|---|
+| build the library and sign it off | `make signoff` |
+| run the tests | `make test` |
+
+`make signoff` builds the cells and views and then runs `signoff run signoff/ixrow33.toml`. Only a last line
+of SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failing item stands in
+signoff/pending with its reason, and the library is not signed off. .ci/run installs what the build needs,
+runs both commands and prints the time of each stage and the open items.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off of the library: kit DRC and LVS, abutment, extraction, LEF, models (required) |
+| KLayout 0.30 (Python module klayout, pinned in requirements.txt) | stick compiler, LEF writer, tests |
+| Hdl21 7.0.0 and ihp-hdl21 7.0.0 | schematics, in build/hdl21-venv, pinned in schematics/requirements.txt |
+| ngspice, Magic, Netgen | run by signoff |
+| IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models, DRC and LVS decks |
+
+`make venv` makes build/venv (klayout and pytest) and build/hdl21-venv (Hdl21 and ihp-hdl21 only).
+
+## Library
+
+| Cell | Function | Sites | Size (um) |
+|---|---|---|---|
+| INV_X1 | Y = !A | 3 | 1.44 x 5.04 |
+| TIEHI | Y = 1 through a gate-isolated pmos | 3 | 1.44 x 5.04 |
+| TIELO | Y = 0 through a gate-isolated nmos | 3 | 1.44 x 5.04 |
+| TAP | n-tie to VDD, p-tie to VSS | 3 | 1.44 x 5.04 |
+
+The row template is described in doc/row_template.rst, the stick format in doc/sticks.rst, and the design
+review with the runs that cover each finding in doc/design_review.rst. Cells, decks, views and tile parts
+that are not built yet are listed in signoff/pending.
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| rules/ | the row table and its schema |
+| schematics/ | Hdl21 cell modules and the netlist script |
+| sticks/ | stick diagrams |
+| ixrowdecks/ | stick compiler, rule table reader, LEF writer, row arrangements, kit DRC runner |
+| views/ | generated SPICE and LEF, committed |
+| signoff/ | the signoff configuration, its locked limits and the open items |
+| tests/ | pytest tests, tests/cases (own inputs) |
+| doc/ | row template, stick format, design review |
