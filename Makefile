@@ -1,7 +1,7 @@
 PYTHON       := build/venv/bin/python
 HDL21_PYTHON := build/hdl21-venv/bin/python
 RULES        := rules/ixrow33.json
-CELLS        := INV_X1 TIEHI TIELO TAP
+CELLS        := INV_X1 TIEHI TIELO TAP CFGLAT RMUX2
 CONFIG       := signoff/ixrow33.toml
 
 GDS   := $(CELLS:%=build/gds/%.gds)

@@ -3,7 +3,8 @@ Design review
 
 Each finding of the review of the plan is listed with the fix that the library carries and the test or run
 that covers it. A finding whose part is not built yet names its row in ``signoff/pending``. R13 was found by
-signoff's drc check on the first TAP layout. S1 to S4 are the cases of a second review of the plan.
+signoff's drc check on the first TAP layout. S1 to S4 are the cases of a second review of the plan, and F1
+to F5 the planted faults.
 
 First review
 ------------
@@ -110,3 +111,37 @@ Second review
      - The cell and pin name sets of GDS, LEF and Liberty are compared both ways first.
      - The LEF writer already refuses a pin in PININFO without a shape and a shape without PININFO
        (``tests/test_lef.py``). The deck is ``plan:deck:qa.py``.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults`` that signoff's faults check applies to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 24 30
+
+   * - ID
+     - Fault
+     - Caught by
+     - Entry
+   * - F1
+     - CFGLAT's storage node cut: the Metal2 strap between the p and n halves of ``store`` is removed.
+     - signoff's lvs
+     - ``tests/faults/cfglat_storage_cut.patch``
+   * - F2
+     - RMUX2's data input A0 and select input S swapped in its stick file.
+     - signoff's lvs
+     - ``tests/faults/rmux2_pins_swapped.patch``
+   * - F3
+     - A low-voltage gate drawn into a row.
+     - lvs and ``decks/row.lvs``
+     - ``plan:fault:lv_gate``
+   * - F4
+     - A pin half a track off its track.
+     - ``decks/row.drc``
+     - ``plan:fault:pin_off_track``
+   * - F5
+     - A garbled rule table, one entry for each deck run alone.
+     - each deck
+     - ``plan:fault:garbled_table``

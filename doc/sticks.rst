@@ -35,12 +35,26 @@ Statement                  Meaning
 ``n NET ...``              the same for the n band
 ``poly gK y N``            a poly contact on gate column K at horizontal track N (``gK.p`` or ``gK.n`` on a split gate)
 ``metal1 NET P P ...``     a Metal1 wire of the strap width through the points, each step straight in x or in y
+``metal2 NET P P ...``     the same on Metal2, for a strap that must cross Metal1 of another net
+``polywire NET P P ...``   the same in GatPoly at the poly wire width; a gate of NET on a column it ends on is
+                           stretched to meet it
+``via1 NET P``             a Via1 with its Metal1 and Metal2 landings (``h`` or ``v`` for the Metal1 landing)
 ``pin NET track K y N``    a pin landing on the crossing of vertical track K and horizontal track N (``h`` or ``v``)
 ``tie NNET PNET``          the n-tie and p-tie of a tap cell, drawn to the template's tie rules
 =========================  ======================================================================================
 
 Points are ``cK.p`` and ``cK.n`` (the contact stack of column K in a band), ``cK.yN`` (column K's x on track N),
 ``tK.yN`` (a track crossing) and ``gK`` (the poly contact of gate column K). Columns count from 1 and tracks from 0.
+
+Crossings
+---------
+
+A net with diffusion in both bands needs a strap from the p contacts to the n contacts, and the strap splits
+the Metal1 between the bands. The latch cells keep such straps for their internal nodes (``store``, ``fb`` and
+the mux node ``m``) on Metal2, so that the write enable and its complement can cross in Metal1 and poly. The
+enable gates on each side of the storage column are split: the write enable runs from the n gate on one side
+to the p gate on the other as a poly wire, and its complement crosses over it in Metal1. Metal2 is used for
+nothing else, and the LEF lists it as an obstruction.
 
 Placement
 ---------

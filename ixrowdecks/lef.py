@@ -154,6 +154,8 @@ def read_macro(gds, rules, spice_dir):
     activ_index = layer_index(layout, rules, "Activ.drawing")
     poly_index = layer_index(layout, rules, "GatPoly.drawing")
     cont_index = layer_index(layout, rules, "Cont.drawing")
+    via_index = layer_index(layout, rules, "Via1.drawing")
+    metal2_index = layer_index(layout, rules, "Metal2.drawing")
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     activ = l2n.make_polygon_layer(activ_index, "activ")
@@ -161,11 +163,15 @@ def read_macro(gds, rules, spice_dir):
     cont = l2n.make_polygon_layer(cont_index, "cont")
     metal = l2n.make_polygon_layer(metal_index, "metal")
     pin_layer = l2n.make_polygon_layer(pin_index, "pin")
+    via = l2n.make_polygon_layer(via_index, "via1")
+    metal2 = l2n.make_polygon_layer(metal2_index, "metal2")
     diffusion = activ - poly
     l2n.register(diffusion, "diffusion")
 
-    for conductor in (diffusion, poly, cont, metal, pin_layer):
+    for conductor in (diffusion, poly, cont, metal, pin_layer, via, metal2):
         l2n.connect(conductor)
+    l2n.connect(metal, via)
+    l2n.connect(via, metal2)
     l2n.connect(diffusion, cont)
     l2n.connect(poly, cont)
     l2n.connect(cont, metal)
@@ -225,8 +231,13 @@ def read_macro(gds, rules, spice_dir):
             raise LefError(f"{name}: output {label} reaches no diffusion")
         macro.pins.append(pin)
 
+    # internal Metal2 straps are obstructions as a whole, since no pin is on Metal2
     obstruction = flat(cell, metal_index) - flat(cell, pin_index)
-    macro.obstructions = rectangles(obstruction, f"{name} Metal1 obstruction")
+    macro.obstructions = [(rules["pins"]["layer"].split(".")[0],
+                           rectangles(obstruction, f"{name} Metal1 obstruction"))]
+    upper = flat(cell, metal2_index)
+    if not upper.is_empty():
+        macro.obstructions.append(("Metal2", rectangles(upper, f"{name} Metal2 obstruction")))
     return macro
 
 
@@ -295,9 +306,12 @@ def write_lef(macros, rules):
             lines += ["    PORT", f"      LAYER {metal} ;"]
             lines += [f"        {rect(box)}" for box in pin.rectangles]
             lines += ["    END", f"  END {pin.name}"]
-        if macro.obstructions:
-            lines += ["  OBS", f"    LAYER {metal} ;"]
-            lines += [f"      {rect(box)}" for box in macro.obstructions]
+        if any(boxes for _, boxes in macro.obstructions):
+            lines.append("  OBS")
+            for layer, boxes in macro.obstructions:
+                if boxes:
+                    lines.append(f"    LAYER {layer} ;")
+                    lines += [f"      {rect(box)}" for box in boxes]
             lines.append("  END")
         lines.append(f"END {macro.name}")
 

@@ -13,6 +13,9 @@ DBU = 0.001
 GRID = 5
 
 
+WIRES = ("metal1", "metal2", "polywire")
+
+
 class StickError(Exception):
     pass
 
@@ -54,6 +57,7 @@ class Stick:
     widths: dict = field(default_factory=dict)
     polys: list = field(default_factory=list)
     wires: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
     pins: list = field(default_factory=list)
     tie: tuple = None
     source: str = ""
@@ -112,10 +116,14 @@ def parse(text, source="<stick>"):
             if len(args) != 3 or args[1] != "y" or not args[2].isdigit():
                 fail(number, "poly takes 'gK y N' or 'gK.p y N'")
             stick.polys.append((number, args[0], int(args[2])))
-        elif keyword == "metal1":
+        elif keyword in WIRES:
             if len(args) < 3:
-                fail(number, "metal1 takes a net and at least two points")
-            stick.wires.append((number, args[0], args[1:]))
+                fail(number, f"{keyword} takes a net and at least two points")
+            stick.wires.append((number, keyword, args[0], args[1:]))
+        elif keyword == "via1":
+            if len(args) not in (2, 3) or (len(args) == 3 and args[2] not in ("h", "v")):
+                fail(number, "via1 takes 'NET POINT [h|v]'")
+            stick.vias.append((number, args[0], args[1], args[2] if len(args) == 3 else "v"))
         elif keyword == "pin":
             # pin NET track K y N [h|v]
             if len(args) not in (5, 6) or args[1] != "track" or args[3] != "y" \
@@ -158,7 +166,9 @@ class Cell:
         self.top = self.layout.create_cell(stick.name)
         self.layers = {name: self.layout.layer(*pair) for name, pair in table["layers"].items()}
         self.metal = {}
+        self.metal2 = {}
         self.poly = {}
+        self.vias = db.Region()
         self.contacts = db.Region()
         self.activ = db.Region()
         self.psd = db.Region()
@@ -364,10 +374,13 @@ def point(cell, xs, stacks, pads, token, number):
     bad(f"point '{token}' is not cK.p, cK.n, cK.yN, tK.yN or a poly contact")
 
 
-def draw_wires(cell, xs, stacks, pads):
-    stick = cell.stick
-    half = cell.rule["strap_width_um"] // 2
-    for number, net, tokens in stick.wires:
+def draw_wires(cell, xs, stacks, pads, gates):
+    stick, rule = cell.stick, cell.rule
+    shapes = {"metal1": cell.metal, "metal2": cell.metal2, "polywire": cell.poly}
+    halves = {"metal1": rule["strap_width_um"] // 2, "metal2": rule["strap_width_um"] // 2,
+              "polywire": rule["poly_wire_um"] // 2}
+    for number, layer, net, tokens in stick.wires:
+        half = halves[layer]
         points = [point(cell, xs, stacks, pads, token, number) for token in tokens]
         for x, y, owner in points:
             if owner is not None and owner != net:
@@ -375,11 +388,38 @@ def draw_wires(cell, xs, stacks, pads):
         for (x0, y0, _), (x1, y1, _) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise StickError(f"{stick.source}:{number}: wire of {net} bends between two points")
-            cell.add_metal(net, db.Box(min(x0, x1) - half, min(y0, y1) - half,
-                                       max(x0, x1) + half, max(y0, y1) + half))
+            shapes[layer].setdefault(net, db.Region()).insert(
+                db.Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+        # a poly wire that ends on a gate column stretches that gate to meet it
+        if layer == "polywire":
+            for x, y, _ in points:
+                for (column, band), (gate_net, box) in gates.items():
+                    if gate_net == net and xs[column] == x and not box.contains(db.Point(x, y)):
+                        if (band == "p" and y < box.bottom) or (band == "n" and y > box.top):
+                            cell.add_poly(net, db.Box(box.left, min(box.bottom, y - half), box.right,
+                                                      max(box.top, y + half)))
     for token, (net, x, y) in pads.items():
-        half_pad = cell.rule["Cnt.a"] // 2 + cell.rule["M1.c1"]
+        half_pad = rule["Cnt.a"] // 2 + rule["M1.c1"]
         cell.add_metal(net, db.Box(x - half_pad, y - half_pad, x + half_pad, y + half_pad))
+
+
+def draw_vias(cell, xs, stacks, pads):
+    stick, rule = cell.stick, cell.rule
+    size = rule["V1.a"]
+    for number, net, token, orientation in stick.vias:
+        x, y, owner = point(cell, xs, stacks, pads, token, number)
+        if owner is not None and owner != net:
+            raise StickError(f"{stick.source}:{number}: via of {net} lands on {owner}")
+        cell.vias.insert(db.Box(x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2))
+        long_side = size + 2 * rule["V1.c1"]
+        short_side = size + 2 * rule["V1.c"]
+        dx, dy = (long_side, short_side) if orientation == "h" else (short_side, long_side)
+        cell.add_metal(net, db.Box(x - dx // 2, y - dy // 2, x + dx - dx // 2, y + dy - dy // 2))
+        width = max(rule["strap_width_um"], size + 2 * rule["M2.c"])
+        length = size + 2 * rule["M2.c1"]
+        cell.metal2.setdefault(net, db.Region()).insert(
+            db.Box(x - width // 2, y - length // 2, x + width - width // 2, y + length - length // 2))
 
 
 def draw_pins(cell):
@@ -465,7 +505,7 @@ def draw_tie(cell, width):
 
 
 def check_nets(cell, layer, shapes):
-    space = cell.rule["M1.b"] if layer == "Metal1" else cell.rule["Gat.b"]
+    space = {"Metal1": cell.rule["M1.b"], "Metal2": cell.rule["M2.b"], "GatPoly": cell.rule["Gat.b"]}[layer]
     nets = sorted(shapes)
     for i, first in enumerate(nets):
         for second in nets[i + 1:]:
@@ -482,14 +522,16 @@ def compile_stick(table, stick):
     xs = column_positions(cell) if stick.columns else []
     stacks, gates = draw_devices(cell, xs) if stick.columns else ({}, {})
     pads = draw_poly(cell, xs, gates) if stick.columns else {}
-    draw_wires(cell, xs, stacks, pads)
+    draw_wires(cell, xs, stacks, pads, gates)
+    draw_vias(cell, xs, stacks, pads)
 
     # width from the drawn content
     edges = table["edges"]
     right = 0
     for region, name in ((cell.activ, "Activ.drawing"),
                          (sum((r for r in cell.poly.values()), db.Region()), "GatPoly.drawing"),
-                         (sum((r for r in cell.metal.values()), db.Region()), "Metal1.drawing")):
+                         (sum((r for r in cell.metal.values()), db.Region()), "Metal1.drawing"),
+                         (sum((r for r in cell.metal2.values()), db.Region()), "Metal2.drawing")):
         if not region.is_empty():
             right = max(right, region.bbox().right + nm(edges[name]))
     site = nm(table["row"]["site_width_um"])
@@ -509,6 +551,7 @@ def compile_stick(table, stick):
     draw_supplies(cell, xs, stacks, width)
     check_nets(cell, "Metal1", cell.metal)
     check_nets(cell, "GatPoly", cell.poly)
+    check_nets(cell, "Metal2", cell.metal2)
     write_template(cell, width)
     return cell
 
@@ -532,6 +575,8 @@ def write_template(cell, width):
     put("GatPoly.drawing", sum(cell.poly.values(), db.Region()))
     put("Cont.drawing", cell.contacts)
     put("Metal1.drawing", sum(cell.metal.values(), db.Region()))
+    put("Metal2.drawing", sum(cell.metal2.values(), db.Region()))
+    put("Via1.drawing", cell.vias)
 
     # wells, implant and oxide
     side = nm(wells["nwell_side_um"])

@@ -13,7 +13,7 @@ sys.path.insert(0, str(HERE))
 
 import spicecheck  # noqa: E402
 
-CELLS = ["INV_X1", "TIEHI", "TIELO", "TAP"]
+CELLS = ["INV_X1", "TIEHI", "TIELO", "TAP", "CFGLAT", "RMUX2"]
 QUOTED = re.compile(r"^(\w+)='([^']*)'$")
 
 

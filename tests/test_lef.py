@@ -432,3 +432,22 @@ def test_inout_signal(tmp_path, capsys):
     assert code == 0, error
     assert ("  PIN Y\n    DIRECTION INOUT ;\n    USE SIGNAL ;\n"
             "    ANTENNADIFFAREA 0.987500 LAYER Metal1 ;\n    PORT\n") in text
+
+
+def test_metal2_strap_is_an_obstruction_and_a_conductor(tmp_path, capsys):
+    # the output reaches its upper diffusion only through a Metal2 strap
+    cell = inverter()
+    cell["Metal1.drawing"] = [box for box in cell["Metal1.drawing"] if box != db.Box(1040, 500, 1240, 4300)]
+    cell["Metal1.drawing"] += [db.Box(1040, 500, 1240, 2300), db.Box(1040, 3300, 1240, 4300)]
+    cell["Metal1.pin"] = [box for box in cell["Metal1.pin"] if box != db.Box(1040, 3300, 1240, 4300)]
+    cell["Metal1.drawing"] += [db.Box(995, 1455, 1285, 1665)]
+    cell["Via1.drawing"] = [db.Box(1045, 1465, 1235, 1655), db.Box(1045, 3705, 1235, 3895)]
+    cell["Metal2.drawing"] = [db.Box(1040, 1415, 1240, 3945)]
+    paths, spice_dir = make_library(tmp_path, {"INV_X1": cell}, {"INV_X1": INV_SPICE})
+    code, text, error = run(tmp_path, paths, spice_dir, capsys)
+    assert code == 0, error
+    macro = macro_text(text, "INV_X1")
+    assert "    LAYER Metal2 ;\n      RECT 1.040 1.415 1.240 3.945 ;\n" in macro
+    assert "      RECT 1.040 3.300 1.240 4.300 ;\n" in macro
+    # both diffusions count for the output, 0.395 um by 1.0 and 1.5 um
+    assert "ANTENNADIFFAREA 0.987500 LAYER Metal1 ;" in macro

@@ -21,6 +21,9 @@ EXPECTED = {
     "pin_no_metal.stick": ":6: pin B has no metal",
     "bad_width.stick": ":2: width wide is not a number",
     "too_few_sites.stick": "needs 3 sites",
+    "via_orientation.stick": ":6: via1 takes",
+    "metal2_bend.stick": ":6: wire of Y bends",
+    "poly_short.stick": "GatPoly of A and B",
 }
 
 INVERTER = """cell PROBE
@@ -93,7 +96,10 @@ def test_inverter_template(table):
     # gate length and the edge clearances of the table
     gates = region("GatPoly.drawing") & region("Activ.drawing")
     assert {box.bbox().width() for box in gates.each()} == {450}
-    for name, clearance in table["edges"].items():
+    drawn = {name for name in table["edges"] if not region(name).is_empty()}
+    assert drawn == {"Activ.drawing", "GatPoly.drawing", "Metal1.drawing"}
+    for name in drawn:
+        clearance = table["edges"][name]
         shapes = region(name)
         if name == "Metal1.drawing":
             rails = db.Region(db.Box(0, -240, 1440, 240)) + db.Region(db.Box(0, 4800, 1440, 5280))

@@ -38,6 +38,8 @@ runs both commands and prints the time of each stage and the open items.
 | TIEHI | Y = 1 through a gate-isolated pmos | 3 | 1.44 x 5.04 |
 | TIELO | Y = 0 through a gate-isolated nmos | 3 | 1.44 x 5.04 |
 | TAP | n-tie to VDD, p-tie to VSS | 3 | 1.44 x 5.04 |
+| CFGLAT | Q follows D while WE = 1, holds while WE = 0 (node `store`) | 14 | 6.72 x 5.04 |
+| RMUX2 | Y = A0 when the stored select is 0, else A1; the select latch loads S while WE = 1 | 21 | 10.08 x 5.04 |
 
 The row template is described in doc/row_template.rst, the stick format in doc/sticks.rst, and the design
 review with the runs that cover each finding in doc/design_review.rst. Cells, decks, views and tile parts

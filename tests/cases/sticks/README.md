@@ -15,3 +15,6 @@ Each file here must be refused by the stick compiler with the message fragment b
 | pin_no_metal.stick | a pin on a net with no metal | `:6: pin B has no metal` |
 | bad_width.stick | a width that is not a number | `:2: width wide is not a number` |
 | too_few_sites.stick | two sites for a three-site cell | `needs 3 sites` |
+| via_orientation.stick | a via with an orientation other than h or v | `:6: via1 takes` |
+| metal2_bend.stick | a Metal2 strap that bends between two points | `:6: wire of Y bends` |
+| poly_short.stick | a poly wire from the gate of A into the gate of B | `GatPoly of A and B` |
