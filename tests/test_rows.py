@@ -13,8 +13,8 @@ from ixrowdecks.rows import RowsError
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "rules" / "ixrow33.json"
 CASES = ROOT / "tests" / "cases" / "rows"
-CELLS = ["INV_X1", "TAP", "TIEHI", "TIELO", "CFGLAT", "RMUX2"]
-CLEAN = ["r1_tap_stack", "mixed", "config"]
+CELLS = ["INV_X1", "TAP", "TIEHI", "TIELO", "CFGLAT", "RMUX2", "BUF_X2", "FILL1", "FILL2"]
+CLEAN = ["r1_tap_stack", "mixed", "config", "fill"]
 
 
 @pytest.fixture(scope="module")

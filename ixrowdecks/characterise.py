@@ -1,0 +1,716 @@
+"""Characterisation of the row cells with ngspice on the netlists that `signoff extract` writes."""
+
+import argparse
+import itertools
+import json
+import math
+import multiprocessing
+import os
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ixrowdecks.spice import Spice, SpiceError, crossing, integral, value_at
+
+# grids, in ns and pF
+SLEWS = [0.05, 0.1, 0.25, 0.6, 1.5]
+LOADS = [0.001, 0.005, 0.015, 0.04, 0.1]
+RELATED_SLEWS = [0.05, 0.25, 1.0]
+CONSTRAINED_SLEW = 0.1
+REFERENCE = (2, 2)
+
+# slew thresholds of the library; a ramp of a given 20-80 slew takes slew / 0.6 rail to rail
+LOW, HIGH = 0.2, 0.8
+SEARCH_RUNS = 6
+SETTLE_NS = 6.0
+STEP_NS = 0.005
+OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
+GMIN_LOW = 1e-15
+
+# currents below this are solver noise; a cell without a path from VDD to VSS leaks less
+LEAKAGE_FLOOR_A = 1e-16
+LEAKAGE_AGREEMENT = 0.05
+MODELS = [("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),
+          ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
+          ("cornerDIO.lib", "dio_{process}")]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Job:
+    cell: str
+    spec: dict
+    corner: Corner
+    netlist: Path
+    folder: Path
+    pdk_root: str
+
+
+def ramp(slew):
+    return slew / (HIGH - LOW)
+
+
+# stimulus
+
+@dataclass
+class Wave:
+    """A piecewise-linear input: a start level and ramps that start at given times."""
+    level: float
+    ramps: list = field(default_factory=list)
+
+    def to(self, start, level, slew):
+        self.ramps.append((start, level, ramp(slew)))
+        return self
+
+    def pulse(self, rise_mid, fall_mid, slew, vdd):
+        """A high pulse 50 % to 50 %; one narrower than its ramp turns back before the rail."""
+        duration = ramp(slew)
+        if fall_mid - rise_mid >= duration:
+            return self.to(rise_mid - duration / 2, vdd, slew).to(fall_mid - duration / 2, 0.0, slew)
+        top = (rise_mid + fall_mid) / 2
+        peak = vdd * (0.5 + (fall_mid - rise_mid) / (2 * duration))
+        self.ramps.append((rise_mid - duration / 2, peak, top - rise_mid + duration / 2))
+        self.ramps.append((top, 0.0, fall_mid + duration / 2 - top))
+        return self
+
+    def points(self):
+        points = [(0.0, self.level)]
+        level = self.level
+        for start, target, duration in sorted(self.ramps):
+            if start < points[-1][0]:
+                raise CharacteriseError("overlapping ramps in one input")
+            points.append((start, level))
+            points.append((start + duration, target))
+            level = target
+        points.append((1000.0, level))
+        return points
+
+
+class Bench:
+    """One cell in one ngspice: inputs as pwl sources, outputs loaded, all runs counted."""
+
+    def __init__(self, job):
+        self.job = job
+        self.vdd = job.corner.vdd
+        self.ports = subckt_ports(job.netlist, job.cell)
+        self.inputs = job.spec["inputs"]
+        self.outputs = list(job.spec["outputs"])
+        missing = [pin for pin in self.inputs + self.outputs + ["VDD", "VSS"] if pin not in self.ports]
+        if missing:
+            raise CharacteriseError(f"{job.netlist}: no port {', '.join(missing)}")
+        self.spice = Spice(job.folder, job.pdk_root)
+        self.loaded = None
+
+    def header(self):
+        corner = self.job.corner
+        models = Path(self.job.pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+        lines = [f"* {self.job.cell} at {corner.name}"]
+        lines += [f".lib {models / name} {section.format(process=corner.process)}" for name, section in MODELS]
+        lines += [f".temp {corner.temp}", f".param vdd={self.vdd}", f".include {self.job.netlist}"]
+        names = {"VDD": "vdd", "VSS": "vss"}
+        lines.append("xdut " + " ".join(names.get(port, port.lower()) for port in self.ports) + f" {self.job.cell}")
+        lines += [f"vvdd vdd 0 {self.vdd}", "vvss vss 0 0"]
+        return lines
+
+    def load_transient(self):
+        if self.loaded == "tran":
+            return
+        lines = self.header()
+        lines += [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1000 0)" for pin in self.inputs]
+        lines += [f"c{pin.lower()} {pin.lower()} 0 1f" for pin in self.outputs]
+        lines += [OPTIONS.format(abstol=1e-9 * self.vdd), ".end"]
+        self.spice.circuit(lines)
+        self.loaded = "tran"
+
+    def transient(self, waves, loads, stop):
+        self.load_transient()
+        for pin in self.inputs:
+            wave = waves.get(pin, Wave(0.0))
+            values = " ".join(f"{time * 1e-9:.6g} {level:.6g}" for time, level in wave.points())
+            self.spice.command(f"alter @v{pin.lower()}[pwl] = [ {values} ]")
+        for pin in self.outputs:
+            self.spice.command(f"alter c{pin.lower()} = {loads.get(pin, LOADS[0]) * 1e-12:.6g}")
+        self.spice.run(f"tran {STEP_NS * 1e-9:.6g} {stop * 1e-9:.6g} 0 {STEP_NS * 2e-9:.6g}")
+        trace = {"time": [t * 1e9 for t in self.spice.vector("time")]}
+        for pin in self.inputs + self.outputs:
+            trace[pin] = self.spice.vector(pin.lower())
+        trace["ivdd"] = self.spice.vector("vvdd#branch")
+        for pin in self.inputs:
+            trace[f"i{pin}"] = self.spice.vector(f"v{pin.lower()}#branch")
+        node = self.job.spec.get("latch", {}).get("node")
+        if node:
+            trace[node] = self.spice.vector(f"xdut.{node}")
+        return trace
+
+    def leakage(self, levels, node_level):
+        """Leakage power in pW at the configured gmin and at GMIN_LOW, for one input vector and stored level."""
+        lines = self.header()
+        lines += [f"v{pin.lower()} {pin.lower()} 0 {self.vdd if levels[pin] else 0}" for pin in self.inputs]
+        if node_level is not None:
+            lines.append(f".nodeset v(xdut.{self.job.spec['latch']['node']})={self.vdd if node_level else 0}")
+        # leakage currents are far below the default abstol of 1 pA
+        lines += [".option abstol=1e-18", ".end"]
+        self.spice.circuit(lines)
+        self.loaded = "op"
+        powers = []
+        for gmin in (None, GMIN_LOW):
+            if gmin is not None:
+                self.spice.command(f"option gmin={gmin:.3g}")
+            self.spice.run("op")
+            supplied = -self.spice.vector("vvdd#branch")[0]
+            returned = self.spice.vector("vvss#branch")[0]
+            if abs(supplied - returned) > LEAKAGE_AGREEMENT * max(abs(supplied), abs(returned)) + LEAKAGE_FLOOR_A:
+                raise CharacteriseError(f"{self.job.cell}: {supplied:.4g} A from VDD but {returned:.4g} A into VSS")
+            powers.append(0.0 if abs(supplied) < LEAKAGE_FLOOR_A else supplied * self.vdd * 1e12)
+        node = self.job.spec.get("latch", {}).get("node")
+        stored = self.spice.vector(f"xdut.{node}")[0] if node else None
+        outputs = {pin: self.spice.vector(pin.lower())[0] for pin in self.outputs}
+        return powers, stored, outputs
+
+
+def subckt_ports(netlist, cell):
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist {netlist}; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist}: no .subckt {cell}")
+
+
+# logic of the cell description
+
+def evaluate(expression, values):
+    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    text = re.sub(r"\b1\b", "True", re.sub(r"\b0\b", "False", text))
+    names = set(re.findall(r"[A-Za-z_]\w*", text)) - {"not", "and", "or", "True", "False"}
+    unknown = names - set(values)
+    if unknown:
+        raise CharacteriseError(f"function {expression!r} names {', '.join(sorted(unknown))}")
+    return bool(eval(text, {"__builtins__": {}}, {name: bool(values[name]) for name in names}))
+
+
+def side_states(spec, related, output, pins):
+    """Input vectors and stored levels in which output follows related, with its sense in each."""
+    latch = spec.get("latch")
+    others = [pin for pin in pins if pin != related]
+    states = []
+    for combo in itertools.product((0, 1), repeat=len(others)):
+        values = dict(zip(others, combo))
+        stored_levels = [None]
+        if latch:
+            transparent = values.get(latch["enable"])
+            if related == latch["data"]:
+                if not transparent:
+                    continue
+            else:
+                stored_levels = [values[latch["data"]]] if transparent else [0, 1]
+        for stored in stored_levels:
+            outputs = []
+            for level in (0, 1):
+                point = dict(values, **{related: level})
+                if latch:
+                    point[latch["state"]] = level if (related == latch["data"] and values[latch["enable"]]) \
+                        else stored
+                outputs.append(evaluate(spec["outputs"][output], point))
+            if outputs[0] != outputs[1]:
+                states.append((values, stored, "positive_unate" if outputs[1] else "negative_unate"))
+    return states
+
+
+# measurements
+
+def delay_and_slew(trace, related, output, start, rising_in, rising_out, vdd, what):
+    t_in = crossing(trace["time"], trace[related], vdd / 2, start, rising_in, f"{what} {related}")
+    t_out = crossing(trace["time"], trace[output], vdd / 2, t_in - 2.0, rising_out, f"{what} {output}")
+    first, second = (LOW, HIGH) if rising_out else (HIGH, LOW)
+    t_a = crossing(trace["time"], trace[output], vdd * first, t_out - 20.0, rising_out, f"{what} {output} slew")
+    t_b = crossing(trace["time"], trace[output], vdd * second, t_a, rising_out, f"{what} {output} slew")
+    if not t_a <= t_out <= t_b:
+        raise CharacteriseError(f"{what}: {output} is not monotonic through its edge")
+    return t_out - t_in, t_b - t_a
+
+
+def energy(trace, start, stop, vdd, leakage_pw, load_pf, rising_out):
+    """Internal energy in pJ drawn from VDD over [start, stop] ns, less leakage and the load's charge."""
+    charge = -integral(trace["time"], trace["ivdd"], start, stop) * 1e-9
+    joules = charge * vdd - leakage_pw * 1e-12 * (stop - start) * 1e-9
+    if rising_out:
+        joules -= load_pf * 1e-12 * vdd * vdd
+    return joules * 1e12
+
+
+def pin_charge(trace, pin, start, stop, vdd):
+    """Input capacitance in pF from the charge the driver delivers over one ramp."""
+    charge = -integral(trace["time"], trace[f"i{pin}"], start, stop) * 1e-9
+    return abs(charge) / vdd * 1e12
+
+
+# procedures
+
+class Characteriser:
+    def __init__(self, job):
+        self.job = job
+        self.spec = job.spec
+        self.bench = Bench(job)
+        self.vdd = job.corner.vdd
+        self.latch = self.spec.get("latch")
+        self.result = {"cell": job.cell, "corner": job.corner.name, "process": job.corner.process,
+                       "vdd": job.corner.vdd, "temp": job.corner.temp, "pins": {}, "arcs": [],
+                       "constraints": [], "input_power": [], "leakage": [], "cell_leakage": 0.0}
+        self.capacitance = {pin: {"rise": [], "fall": []} for pin in self.bench.inputs}
+        self.leakage_mean = 0.0
+
+    def level(self, bit):
+        return self.vdd if bit else 0.0
+
+    def note_capacitance(self, trace, pin, start, slew, rising):
+        self.capacitance[pin]["rise" if rising else "fall"].append(
+            pin_charge(trace, pin, start, start + ramp(slew), self.vdd))
+
+    # combinational and transparent arcs
+
+    def arc_run(self, related, output, values, stored, sense, slew, load):
+        waves = {pin: Wave(self.level(level)) for pin, level in values.items()}
+        begin = 0.5
+        if self.latch and stored is not None and not values[self.latch["enable"]]:
+            enable, data = self.latch["enable"], self.latch["data"]
+            waves[enable] = Wave(self.vdd).to(0.3, 0.0, SLEWS[1])
+            if data != related:
+                waves[data] = Wave(self.level(stored)).to(1.0, self.level(values[data]), SLEWS[1])
+            begin = 2.0
+        first = begin
+        second = first + ramp(slew) + SETTLE_NS
+        waves[related] = Wave(0.0).to(first, self.vdd, slew).to(second, 0.0, slew)
+        stop = second + ramp(slew) + SETTLE_NS
+        trace = self.bench.transient(waves, {output: load}, stop)
+
+        positive = sense == "positive_unate"
+        results = {}
+        for start, rising_in in ((first, True), (second, False)):
+            rising_out = rising_in == positive
+            delay, slew_out = delay_and_slew(trace, related, output, start - 0.1, rising_in, rising_out,
+                                             self.vdd, f"{self.job.cell} {related}->{output}")
+            work = energy(trace, start, start + ramp(slew) + SETTLE_NS * 0.9, self.vdd, self.leakage_mean,
+                          load, rising_out)
+            results["rise" if rising_out else "fall"] = (delay, slew_out, work)
+            if slew == SLEWS[REFERENCE[0]] and load == LOADS[0]:
+                self.note_capacitance(trace, related, start, slew, rising_in)
+        return results
+
+    def combinational(self, related, output):
+        states = side_states(self.spec, related, output, self.bench.inputs)
+        if not states:
+            raise CharacteriseError(f"{self.job.cell}: {output} never follows {related}")
+        senses = {sense for _, _, sense in states}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+
+        # slowest side state at the reference point, for each output edge
+        slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
+        slowest = {}
+        for values, stored, state_sense in states:
+            for key, (delay, _, _) in self.arc_run(related, output, values, stored, state_sense,
+                                                   slew, load).items():
+                if (key, state_sense) not in slowest or delay > slowest[(key, state_sense)][0]:
+                    slowest[(key, state_sense)] = (delay, (values, stored, state_sense))
+        worst = {}
+        for (key, _), (_, state) in slowest.items():
+            worst.setdefault(key, []).append(state)
+        self.result["arcs"].append(self.table_arc(
+            related, output, sense, "combinational", worst,
+            lambda state, s, c: self.arc_run(related, output, state[0], state[1], state[2], s, c)))
+
+    def table_arc(self, related, output, sense, kind, worst, runner):
+        """Tables from the states that were slowest at the reference point; every point keeps the
+        slowest of them for each output edge, since the order can change across the grid."""
+        tables = {name: [[None] * len(LOADS) for _ in SLEWS]
+                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                               "rise_power", "fall_power")}
+        candidates = {}
+        for key in ("rise", "fall"):
+            if key not in worst:
+                raise CharacteriseError(f"{self.job.cell} {related}->{output}: no {key} edge")
+            for state in worst[key]:
+                candidates.setdefault(json.dumps(state, sort_keys=True, default=str), state)
+        for i, slew in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                slowest = {}
+                for state in candidates.values():
+                    for key, measured in runner(state, slew, load).items():
+                        if key not in slowest or measured[0] > slowest[key][0]:
+                            slowest[key] = measured
+                for key, (delay, slew_out, work) in slowest.items():
+                    tables[f"cell_{key}"][i][j] = delay
+                    tables[f"{key}_transition"][i][j] = slew_out
+                    tables[f"{key}_power"][i][j] = work
+        arc = {"pin": output, "related": related, "type": kind, "sense": sense, "when": "",
+               "index_1": SLEWS, "index_2": LOADS}
+        arc.update(tables)
+        return arc
+
+    # enable arc of a latch
+
+    def enable_run(self, output, values, slew, load):
+        """The enable opens on 1 with 0 stored, closes, then opens on 0 with 1 stored."""
+        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
+        first = 1.5
+        closing = first + ramp(slew) + 2.0
+        second = closing + ramp(SLEWS[1]) + SETTLE_NS
+        waves = {pin: Wave(self.level(level)) for pin, level in values.items()}
+        waves[data] = Wave(0.0).to(0.8, self.vdd, SLEWS[1]).to(second - 1.0, 0.0, SLEWS[1])
+        waves[enable] = Wave(self.vdd).to(0.2, 0.0, SLEWS[1]).to(first, self.vdd, slew) \
+            .to(closing, 0.0, SLEWS[1]).to(second, self.vdd, slew)
+        stop = second + ramp(slew) + SETTLE_NS
+        trace = self.bench.transient(waves, {output: load}, stop)
+
+        results = {}
+        for bit, start in ((1, first), (0, second)):
+            before = evaluate(self.spec["outputs"][output], dict(values, **{state: 1 - bit}))
+            after = evaluate(self.spec["outputs"][output], dict(values, **{state: bit}))
+            if before == after:
+                raise CharacteriseError(f"{self.job.cell}: {output} does not move with the stored bit")
+            delay, slew_out = delay_and_slew(trace, enable, output, start - 0.1, True, after,
+                                             self.vdd, f"{self.job.cell} {enable}->{output}")
+            work = energy(trace, start, start + ramp(slew) + SETTLE_NS * 0.9, self.vdd, self.leakage_mean,
+                          load, after)
+            results["rise" if after else "fall"] = (delay, slew_out, work)
+        if slew == SLEWS[REFERENCE[0]] and load == LOADS[0]:
+            self.note_capacitance(trace, enable, first, slew, True)
+            self.note_capacitance(trace, enable, closing, SLEWS[1], False)
+        return results
+
+    def enable_arc(self, output):
+        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
+        others = [pin for pin in self.bench.inputs if pin not in (enable, data)]
+        candidates = []
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, combo))
+            if evaluate(self.spec["outputs"][output], dict(values, **{state: 0})) != \
+                    evaluate(self.spec["outputs"][output], dict(values, **{state: 1})):
+                candidates.append(values)
+        if not candidates:
+            raise CharacteriseError(f"{self.job.cell}: {output} does not depend on the stored bit")
+        slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
+        slowest = {}
+        for values in candidates:
+            for key, (delay, _, _) in self.enable_run(output, values, slew, load).items():
+                sense = evaluate(self.spec["outputs"][output], dict(values, **{state: 1}))
+                if (key, sense) not in slowest or delay > slowest[(key, sense)][0]:
+                    slowest[(key, sense)] = (delay, values)
+        worst = {}
+        for (key, _), (_, values) in slowest.items():
+            worst.setdefault(key, []).append(values)
+        self.result["arcs"].append(self.table_arc(
+            enable, output, "non_unate", "rising_edge", worst,
+            lambda values, s, c: self.enable_run(output, values, s, c)))
+
+    # setup, hold and pulse width
+
+    def observer(self):
+        """An output and side inputs under which the output shows the stored bit."""
+        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
+        others = [pin for pin in self.bench.inputs if pin not in (enable, data)]
+        for output in self.bench.outputs:
+            for combo in itertools.product((0, 1), repeat=len(others)):
+                values = dict(zip(others, combo))
+                low = evaluate(self.spec["outputs"][output], dict(values, **{state: 0}))
+                if low != evaluate(self.spec["outputs"][output], dict(values, **{state: 1})):
+                    return output, values, low
+        raise CharacteriseError(f"{self.job.cell}: no output shows the stored bit")
+
+    def capture(self, new, related_slew, lead=None, width=None):
+        """One write of `new` over a stored `1 - new`.
+
+        lead: data reaches 50 % that long before the enable's falling 50 % point.
+        width: the enable is high for that long (50 % to 50 %), data already at `new`.
+        Returns whether the latch keeps `new`, whether the observed output kept within half its swing
+        of the old level throughout, and how long the storage node took to move after the launch.
+        """
+        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
+        output, values, low = self.observer()
+        old = 1 - new
+        close = 1.0 + abs(lead if width is None else width) + ramp(related_slew) + ramp(CONSTRAINED_SLEW)
+        waves = {pin: Wave(self.level(level)) for pin, level in values.items()}
+        if width is None:
+            data_mid = close - lead
+            waves[enable] = Wave(self.vdd).to(close - ramp(related_slew) / 2, 0.0, related_slew)
+            waves[data] = Wave(self.level(old)).to(data_mid - ramp(CONSTRAINED_SLEW) / 2, self.level(new),
+                                                   CONSTRAINED_SLEW)
+            launch = data_mid
+        else:
+            open_mid = close - width
+            waves[data] = Wave(self.level(old)).to(0.6, self.level(new), CONSTRAINED_SLEW)
+            waves[enable] = Wave(self.vdd).to(0.2, 0.0, SLEWS[1]).pulse(open_mid, close, related_slew, self.vdd)
+            launch = open_mid
+        trace = self.bench.transient(waves, {}, close + SETTLE_NS)
+        node = trace[self.latch["node"]]
+        high = evaluate(self.latch["node_level"], {state: new})
+        captured = (value_at(trace["time"], node, trace["time"][-1]) > self.vdd / 2) == high
+
+        start = launch - ramp(CONSTRAINED_SLEW)
+        old_level = self.level(low if old == 0 else 1 - low)
+        deviation = max((abs(level - old_level) for time, level in zip(trace["time"], trace[output])
+                         if time >= start), default=0.0)
+        steady = deviation < self.vdd / 2
+        try:
+            moved = crossing(trace["time"], node, self.vdd / 2, launch - 1.0, high, "node") - launch
+        except SpiceError:
+            moved = None
+        return captured, steady, moved
+
+    def search(self, experiment, high, slew, guess=None):
+        """Least argument at which the experiment holds, and the greatest at which it does not.
+
+        Without a guess, the first run, far on the holding side, gives the time the storage node takes to
+        move, which is where the boundary lies to within some tens of picoseconds. Steps from the guess
+        double until both sides are seen, then halve; SEARCH_RUNS runs in all.
+        """
+        holds, moved = experiment(high)
+        if not holds or (guess is None and moved is None):
+            raise CharacteriseError(f"{self.job.cell}: the experiment does not hold at {high} ns")
+        runs = 1
+        passes, fails = [], []
+        guess = moved if guess is None else guess
+
+        # a slow enable moves the closing instant by up to half its ramp
+        step = max(0.1 * abs(guess), 0.01, 0.2 * ramp(slew))
+        while runs < SEARCH_RUNS:
+            holds, _ = experiment(guess)
+            runs += 1
+            (passes if holds else fails).append(guess)
+            if passes and fails:
+                if min(passes) <= max(fails):
+                    raise CharacteriseError(f"{self.job.cell}: the boundary is not monotonic near {guess:.4g} ns")
+                guess = (min(passes) + max(fails)) / 2
+            else:
+                guess = guess - step if holds else guess + step
+                step *= 2
+        if not passes or not fails:
+            raise CharacteriseError(f"{self.job.cell}: the boundary is not bracketed in {SEARCH_RUNS} runs")
+        return min(passes), max(fails)
+
+    def constraints(self):
+        """Setup: the least lead that stores the new bit. Hold: the least delay after the enable closes at
+        which a data edge leaves both the stored bit and the output alone. Pulse width: the least high pulse
+        that stores the new bit."""
+        enable, data = self.latch["enable"], self.latch["data"]
+        setup = {"rise": [], "fall": []}
+        hold = {"rise": [], "fall": []}
+        width = []
+        for related_slew in RELATED_SLEWS:
+            for new, key in ((1, "rise"), (0, "fall")):
+                def stores(lead, new=new, related_slew=related_slew):
+                    captured, _, moved = self.capture(new, related_slew, lead=lead)
+                    return captured, moved
+
+                def keeps(delay, new=new, related_slew=related_slew):
+                    captured, steady, moved = self.capture(new, related_slew, lead=-delay)
+                    return not captured and steady, moved
+
+                passing, failing = self.search(stores, 2.5, related_slew)
+                setup[key].append([passing])
+                kept, _ = self.search(keeps, 2.5, related_slew, guess=-failing)
+                hold[key].append([kept])
+            widths = []
+            for new in (1, 0):
+                def opens(value, new=new, related_slew=related_slew):
+                    captured, _, moved = self.capture(new, related_slew, width=value)
+                    return captured, moved
+                widths.append(self.search(opens, 2.5, related_slew)[0])
+            width.append(max(widths))
+        for kind, table in (("setup_falling", setup), ("hold_falling", hold)):
+            self.result["constraints"].append({
+                "pin": data, "related": enable, "type": kind, "index_1": RELATED_SLEWS,
+                "index_2": [CONSTRAINED_SLEW], "rise_constraint": table["rise"], "fall_constraint": table["fall"]})
+        self.result["constraints"].append({
+            "pin": enable, "related": enable, "type": "min_pulse_width", "index_1": RELATED_SLEWS,
+            "rise_constraint": width})
+
+    # leakage
+
+    def leakage(self):
+        latch = self.latch
+        states = []
+        for combo in itertools.product((0, 1), repeat=len(self.bench.inputs)):
+            levels = dict(zip(self.bench.inputs, combo))
+            if latch and not levels[latch["enable"]]:
+                states += [(levels, stored) for stored in (0, 1)]
+            elif latch:
+                states.append((levels, levels[latch["data"]]))
+            else:
+                states.append((levels, None))
+        total = 0.0
+        merged = {}
+        for levels, stored in states:
+            node_level = evaluate(latch["node_level"], {latch["state"]: stored}) if latch else None
+            (configured, low), node, outputs = self.bench.leakage(levels, node_level)
+            if not (math.isfinite(configured) and math.isfinite(low)) or configured < 0 or low < 0:
+                raise CharacteriseError(f"{self.job.cell}: leakage {configured} pW in state {levels}")
+            if abs(configured - low) > LEAKAGE_AGREEMENT * max(configured, low):
+                raise CharacteriseError(f"{self.job.cell}: leakage {configured:.4g} pW at the configured gmin and "
+                                        f"{low:.4g} pW at {GMIN_LOW} S differ in state {levels}")
+            if latch and (node > self.vdd / 2) != bool(node_level):
+                raise CharacteriseError(f"{self.job.cell}: stored level {stored} did not hold in state {levels}")
+            values = dict(levels)
+            if latch:
+                values[latch["state"]] = stored
+            when = [pin if levels[pin] else f"!{pin}" for pin in self.bench.inputs]
+            for pin, expression in self.spec["outputs"].items():
+                expected = evaluate(expression, values)
+                if (outputs[pin] > self.vdd / 2) != expected:
+                    raise CharacteriseError(f"{self.job.cell}: {pin} is {outputs[pin]:.3g} V in state {values}")
+                if latch:
+                    when.append(pin if expected else f"!{pin}")
+            merged.setdefault("&".join(when), []).append(configured)
+            total += configured
+
+        # stored levels that no pin shows share one condition, at their mean
+        self.result["leakage"] = [{"when": when, "value": sum(values) / len(values)}
+                                  for when, values in merged.items()]
+        self.leakage_mean = total / len(states)
+        self.result["cell_leakage"] = self.leakage_mean
+
+    def run(self):
+        self.leakage()
+        for output in self.bench.outputs:
+            for related in self.bench.inputs:
+                if self.latch and related == self.latch["enable"]:
+                    continue
+                self.combinational(related, output)
+            if self.latch:
+                self.enable_arc(output)
+        if self.latch:
+            self.constraints()
+        for pin, values in self.capacitance.items():
+            if not values["rise"] or not values["fall"]:
+                raise CharacteriseError(f"{self.job.cell}: no capacitance measured on {pin}")
+            rise, fall = max(values["rise"]), max(values["fall"])
+            self.result["pins"][pin] = {"capacitance": max(rise, fall), "rise_capacitance": rise,
+                                        "fall_capacitance": fall}
+        self.result["runs"] = self.bench.spice.runs
+        return self.result
+
+
+# jobs
+
+def work(job):
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
+    try:
+        result = Characteriser(job).run()
+    except (CharacteriseError, SpiceError) as error:
+        return job.cell, job.corner.name, None, str(error)
+    return job.cell, job.corner.name, result, None
+
+
+def read_corners(limits, names):
+    with open(limits, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = {}
+    for entry in config.get("corner", []):
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise CharacteriseError(f"{limits}: no corner {', '.join(missing)}")
+    return [corners[name] for name in names]
+
+
+def read_areas(lef, names):
+    areas = {}
+    macro = None
+    for line in Path(lef).read_text().splitlines():
+        words = line.replace(";", " ").split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["SIZE"] and macro:
+            areas[macro] = round(float(words[1]) * float(words[3]), 6)
+            macro = None
+    missing = [name for name in names if name not in areas]
+    if missing:
+        raise CharacteriseError(f"{lef}: no MACRO with a SIZE for {', '.join(missing)}")
+    return areas
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ixrowdecks.characterise")
+    parser.add_argument("--cells", required=True, help="cell descriptions (cells/ixrow33.json)")
+    parser.add_argument("--limits", required=True, help="signoff limits file with the corners")
+    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--netlists", required=True, help="folder of extracted netlists")
+    parser.add_argument("--lef", required=True, help="the library LEF, for cell areas")
+    parser.add_argument("--out", required=True, help="folder for CORNER/CELL.json")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--budget", type=int, required=True, help="most ngspice runs a corner")
+    parser.add_argument("names", nargs="*", metavar="CELL")
+    args = parser.parse_args(argv)
+
+    try:
+        with open(args.cells) as handle:
+            cells = json.load(handle)
+        names = args.names or list(cells)
+        unknown = [name for name in names if name not in cells]
+        if unknown:
+            raise CharacteriseError(f"{args.cells}: no cell {', '.join(unknown)}")
+        corners = read_corners(args.limits, args.corner)
+        areas = read_areas(args.lef, names)
+    except (OSError, ValueError, CharacteriseError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    out = Path(args.out).resolve()
+    jobs = []
+    for corner in corners:
+        for name in names:
+            spec = cells[name]
+            if spec["kind"] in ("physical",):
+                continue
+            folder = out / "runs" / corner.name / name
+            netlist = (Path(args.netlists) / f"{name}.spice").resolve()
+            jobs.append(Job(name, spec, corner, netlist, folder, pdk_root))
+
+    failures = []
+    runs = {corner.name: 0 for corner in corners}
+    # a fresh process for every job, because libngspice keeps its state for the life of the process
+    with multiprocessing.get_context("spawn").Pool(max(1, min(args.jobs, len(jobs) or 1)), maxtasksperchild=1) as pool:
+        for cell, corner, result, error in pool.imap_unordered(work, jobs):
+            if error:
+                failures.append(f"{cell} at {corner}: {error}")
+                continue
+            runs[corner] += result["runs"]
+            result["area_um2"] = areas[cell]
+            path = out / corner / f"{cell}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{corner} {cell}: {result['runs']} runs")
+    for corner in corners:
+        for name in names:
+            if cells[name]["kind"] == "physical":
+                path = out / corner.name / f"{name}.json"
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(json.dumps({"cell": name, "corner": corner.name, "process": corner.process,
+                                            "vdd": corner.vdd, "temp": corner.temp, "area_um2": areas[name],
+                                            "runs": 0}, indent=1) + "\n")
+    for corner, count in runs.items():
+        print(f"{corner}: {count} ngspice runs (budget {args.budget})")
+        if count > args.budget:
+            failures.append(f"{corner}: {count} runs exceed the budget of {args.budget}")
+    for failure in failures:
+        print(f"characterise: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

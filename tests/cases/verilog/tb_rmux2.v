@@ -1,0 +1,45 @@
+`timescale 1ns/1ps
+module tb_rmux2;
+  reg A0, A1, S, WE;
+  wire Y;
+  integer errors = 0;
+
+  RMUX2 dut (.A0(A0), .A1(A1), .S(S), .WE(WE), .Y(Y));
+
+  task check(input expected);
+    if (Y !== expected) begin
+      $display("FAIL at %0t ns: Y = %b, expected %b", $time, Y, expected);
+      errors = errors + 1;
+    end
+  endtask
+
+  initial begin
+    // store select 0, Y follows A0
+    A0 = 0; A1 = 1; S = 0; WE = 1;
+    #5 WE = 0;
+    #5 check(0);
+    A0 = 1;
+    #5 check(1);
+    A0 = 0;
+    #5 check(0);
+
+    // S moves with WE = 0, the stored select does not
+    S = 1;
+    #5 check(0);
+
+    // one pulse stores select 1, Y follows A1
+    WE = 1;
+    #5 WE = 0;
+    #5 check(1);
+    A1 = 0;
+    #5 check(0);
+    A1 = 1;
+    #5 check(1);
+    S = 0;
+    #5 check(1);
+
+    if (errors == 0)
+      $display("PASS");
+    $finish;
+  end
+endmodule
