@@ -52,7 +52,7 @@ module CFGLAT (D, WE, Q);
     (D => Q) = (0.336209, 0.408482);
     (posedge WE => (Q +: D)) = (0.331629, 0.419591);
     $setuphold(negedge WE, posedge D, 0.245623, -0.203956);
-    $setuphold(negedge WE, negedge D, 0.176117, -0.1657);
+    $setuphold(negedge WE, negedge D, 0.176117, -0.13445);
     $width(posedge WE, 0.226346);
   endspecify
 endmodule
@@ -75,9 +75,9 @@ module RMUX2 (A0, A1, S, WE, Y);
     (A1 => Y) = (0.279617, 0.325304);
     (S => Y) = (0.537817, 0.623579);
     (posedge WE => (Y : S)) = (0.535599, 0.637115);
-    $setuphold(negedge WE, posedge S, 0.239232, -0.197565);
-    $setuphold(negedge WE, negedge S, 0.17641, -0.165993);
-    $width(posedge WE, 0.229406);
+    $setuphold(negedge WE, posedge S, 0.237931, -0.206681);
+    $setuphold(negedge WE, negedge S, 0.178531, -0.168114);
+    $width(posedge WE, 0.221517);
   endspecify
 endmodule
 `endcelldefine
