@@ -31,8 +31,9 @@ First review
      - ``signoff/ixrow33.limits.toml``; ff is ``plan:corner:ff``.
    * - R3
      - Characterisation counted 14,888 ngspice runs for two corners, far past the CI budget.
-     - A counted budget of 1,500 runs a corner.
-     - ``plan:view:liberty``.
+     - A counted budget of 1,500 runs a corner, six runs a constraint point, one ngspice a cell.
+     - The characteriser prints its count and fails past the budget; ``tests/test_characterise.py`` holds the
+       counts of INV_X1 and CFGLAT. Nine cells take 608 runs a corner.
    * - R4
      - A tap rule that counts only ties of the same row leaves cells at row starts 38.9 um from a tie, while
        LU.a and LU.b pass.
@@ -66,7 +67,8 @@ First review
    * - R11
      - The reason given for a gmin of 1e-15 S was false: INV_X1 leakage is the same at both values.
      - Leakage at the configured gmin and at 1e-15 S must agree.
-     - ``plan:study:leakage``.
+     - ``ixrowdecks/characterise.py`` fails a state whose two values differ by more than 5 %. The written study
+       is ``plan:study:leakage``.
    * - R12
      - A TAP without pSD in its upper band let the neighbours' pSD corners meet the row above 0.16 um apart
        (pSD.b).
@@ -100,7 +102,9 @@ Second review
      - No minimum pulse width for WE or CLK is characterised, so a write enable too short to flip a latch
        passes timing.
      - Minimum WE high width and CLK high and low widths at every corner, in Liberty and the datasheets.
-     - ``plan:view:liberty``; the latches are ``plan:cell:CFGLAT`` and ``plan:cell:CFGDFF``.
+     - CFGLAT's and RMUX2's WE widths are in the Liberty files, and signoff's arcs check writes at them and
+       fails 30 % short of them. CLK widths wait for ``plan:cell:CFGDFF``, the datasheets for
+       ``plan:view:datasheets``.
    * - S3
      - The LEF had no antenna data, so the router can see no antenna fault on a long wire to a small gate.
      - ANTENNAGATEAREA on input pins and ANTENNADIFFAREA on output pins, taken from the layout.

@@ -13,7 +13,8 @@ layout against them, and the netlist never comes from the layout.
 | build the library and sign it off | `make signoff` |
 | run the tests | `make test` |
 
-`make signoff` builds the cells and views and then runs `signoff run signoff/ixrow33.toml`. Only a last line
+`make signoff` builds the cells and views, extracts and characterises them, and then runs
+`signoff run signoff/ixrow33.toml`. Only a last line
 of SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason, and the library is not signed off. .ci/run installs what the build needs,
 runs both commands and prints the time of each stage and the open items.
@@ -25,10 +26,14 @@ runs both commands and prints the time of each stage and the open items.
 | signoff | sign-off of the library: kit DRC and LVS, abutment, extraction, LEF, models (required) |
 | KLayout 0.30 (Python module klayout, pinned in requirements.txt) | stick compiler, LEF writer, tests |
 | Hdl21 7.0.0 and ihp-hdl21 7.0.0 | schematics, in build/hdl21-venv, pinned in schematics/requirements.txt |
-| ngspice, Magic, Netgen | run by signoff |
+| ngspice 45 (libngspice) | characterisation, and the benches of signoff |
+| Magic, Netgen | run by signoff |
+| Icarus Verilog | the tile's write-enable testbench |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models, DRC and LVS decks |
 
-`make venv` makes build/venv (klayout and pytest) and build/hdl21-venv (Hdl21 and ihp-hdl21 only).
+`make venv` makes build/venv (klayout and pytest) and build/hdl21-venv (Hdl21 and ihp-hdl21 only). After a
+change of a stick, a schematic or the characteriser, `make update-views update-models` copies the generated LEF,
+SPICE, Liberty and Verilog into views/, where signoff compares them with a fresh build.
 
 ## Library
 
@@ -40,9 +45,13 @@ runs both commands and prints the time of each stage and the open items.
 | TAP | n-tie to VDD, p-tie to VSS | 3 | 1.44 x 5.04 |
 | CFGLAT | Q follows D while WE = 1, holds while WE = 0 (node `store`) | 14 | 6.72 x 5.04 |
 | RMUX2 | Y = A0 when the stored select is 0, else A1; the select latch loads S while WE = 1 | 21 | 10.08 x 5.04 |
+| BUF_X2 | Y = A, two stages, twice INV_X1's drive | 7 | 3.36 x 5.04 |
+| FILL1 | rails, wells, oxide and pSD band | 1 | 0.48 x 5.04 |
+| FILL2 | rails, wells, oxide and pSD band | 2 | 0.96 x 5.04 |
 
-The row template is described in doc/row_template.rst, the stick format in doc/sticks.rst, and the design
-review with the runs that cover each finding in doc/design_review.rst. Cells, decks, views and tile parts
+The row template is described in doc/row_template.rst, the stick format in doc/sticks.rst, the
+characterisation in doc/characterisation.rst, and the design review with the runs that cover each finding in
+doc/design_review.rst. Cells, decks, views and tile parts
 that are not built yet are listed in signoff/pending.
 
 ## Layout
@@ -52,8 +61,9 @@ that are not built yet are listed in signoff/pending.
 | rules/ | the row table and its schema |
 | schematics/ | Hdl21 cell modules and the netlist script |
 | sticks/ | stick diagrams |
-| ixrowdecks/ | stick compiler, rule table reader, LEF writer, row arrangements, kit DRC runner |
-| views/ | generated SPICE and LEF, committed |
+| ixrowdecks/ | stick compiler, rule table reader, LEF writer, characteriser, Liberty and Verilog writers, row arrangements, kit DRC runner |
+| cells/ | the cell functions that the characteriser and the Liberty and Verilog writers read |
+| views/ | generated SPICE, LEF, Liberty and Verilog, committed |
 | signoff/ | the signoff configuration, its locked limits and the open items |
 | tests/ | pytest tests, tests/cases (own inputs) |
 | doc/ | row template, stick format, design review |
