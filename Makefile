@@ -7,6 +7,9 @@ LIMITS       := signoff/ixrow33.limits.toml
 CORNERS      := tt ss
 LIBS         := build/lib/ixrow33_tt_3p30V_25C.lib build/lib/ixrow33_ss_3p00V_125C.lib
 BUDGET       := 1500
+FLOW_HOME    ?= /opt/orfs/flow
+TILE_LEF     := views/lef/ixrow33.lef
+TILE_LIBS    := views/lib/ixrow33_tt_3p30V_25C.lib views/lib/ixrow33_ss_3p00V_125C.lib
 # the slew and load at which the Verilog specify delays are read from the tt tables
 SPECIFY_SLEW := 0.25
 SPECIFY_LOAD := 0.015
@@ -14,7 +17,7 @@ SPECIFY_LOAD := 0.015
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all cells views extract characterise update-views update-models signoff test venv clean
+.PHONY: all cells views extract characterise update-views update-models tile signoff test venv clean
 
 all: cells views
 
@@ -82,7 +85,25 @@ update-models: characterise
 	cp $(LIBS) views/lib/
 	cp build/verilog/ixrow33.v views/verilog/
 
-signoff: cells views characterise
+# routed tile
+tile: build/tile/6_final.odb build/tile/6_final.gds
+	$(PYTHON) -m ixrowdecks.tapdist --rules $(RULES) --top tile build/tile/6_final.gds
+
+build/platform/config.mk: tile/platform.py tile/pdn.tcl tile/tapcell.tcl $(RULES) $(TILE_LEF) $(TILE_LIBS) $(GDS) | build/venv/.done
+	$(PYTHON) -m tile.platform --rules $(RULES) --lef $(TILE_LEF) \
+	    --typical $(word 1,$(TILE_LIBS)) --slow $(word 2,$(TILE_LIBS)) --out build/platform $(GDS)
+
+# every run starts from an empty build/tile, so no result of an older platform is reused
+build/tile/6_final.odb: build/platform/config.mk tile/config.mk tile/constraint.sdc tile/tile.v
+	rm -rf build/tile
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/tile/config.mk FLOW_HOME=$(FLOW_HOME) \
+	    NUM_CORES=$(shell nproc)
+	cp build/tile/results/ihp-sg13g2/tile/base/6_final.odb build/tile/results/ihp-sg13g2/tile/base/6_final.gds \
+	    build/tile/
+
+build/tile/6_final.gds: build/tile/6_final.odb
+
+signoff: cells views characterise tile
 	signoff run $(CONFIG)
 
 test: cells views characterise

@@ -24,7 +24,7 @@ First review
      - The p-tie pSD starts 0.16 um above the rail centre and 0.155 um in from the sides. The n-tie ends at
        4.70 um.
      - ``tests/cases/rows/r1_tap_stack.rows`` through the kit's DRC in ``tests/test_rows.py``, and signoff's
-       abutment check. The FILL2 case waits for FILL2 (``plan:cell:FILL2``).
+       abutment check; ``tests/cases/rows/fill.rows`` (a FILL2 between two cells) through the kit's DRC.
    * - R2
      - ff was declared without a Liberty file, so every cell failed there and fast-corner hold was never taken.
      - Only tt and ss are declared.
@@ -38,7 +38,8 @@ First review
      - A tap rule that counts only ties of the same row leaves cells at row starts 38.9 um from a tie, while
        LU.a and LU.b pass.
      - The policy is the kit's, any tie of the shared well, in the table's ``taps`` group.
-     - ``plan:deck:row.drc`` and ``plan:tile:tap-distance``.
+     - ``ixrowdecks/tapdist.py`` on the routed tile in CI (18.2 um for LU.a, 17.9 um for LU.b), with cases just
+       inside and just past 20 um in ``tests/test_tapdist.py``; the deck rule is ``plan:deck:row.drc``.
    * - R5
      - Tapless cells give unmatched bodies in extraction, which would stop every later step.
      - ``[library] tap = "TAP"`` in ``signoff/ixrow33.toml``.
@@ -46,7 +47,8 @@ First review
    * - R6
      - One inversion on CFG_WE leaves every latch transparent while the chain shifts.
      - An even number of inversions on the write-enable path.
-     - ``plan:tile:icarus``.
+     - ``tests/test_tile.py``: the Icarus testbench of ``tile/tile.v`` passes, and fails on a copy whose
+       write enable runs through an INV_X1.
    * - R7
      - Python's JSON takes NaN, Infinity, 1e400 and duplicate keys, and an empty layout passes every deck.
      - ``ixrowdecks/rules.py`` refuses them all against ``rules/schema.json``.
@@ -59,7 +61,8 @@ First review
    * - R9
      - A tile that needs every cell cannot be built while only the central cells exist.
      - The tile netlist is written from the configured cells.
-     - ``plan:tile:first``.
+     - ``tests/test_tile.py`` checks that every configured row cell is instantiated and that a cell without a
+       role stops ``tile/make_tile.py``; signoff's routed check on the tile.
    * - R10
      - A block mixing both libraries needs NW.b1 (1.80 um of PWell) between 3.3 V and 1.2 V NWells.
      - Cell boxes of the two libraries at least 2.66 um apart.

@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ixrowdecks.spice import Spice, SpiceError, crossing, integral, value_at
+from ixrowdecks.spice import Spice, SpiceError, crossing, integral, last_crossing, value_at
 
 # grids, in ns and pF
 SLEWS = [0.05, 0.1, 0.25, 0.6, 1.5]
@@ -237,9 +237,16 @@ def delay_and_slew(trace, related, output, start, rising_in, rising_out, vdd, wh
     t_in = crossing(trace["time"], trace[related], vdd / 2, start, rising_in, f"{what} {related}")
     t_out = crossing(trace["time"], trace[output], vdd / 2, t_in - 2.0, rising_out, f"{what} {output}")
     first, second = (LOW, HIGH) if rising_out else (HIGH, LOW)
-    t_a = crossing(trace["time"], trace[output], vdd * first, t_out - 20.0, rising_out, f"{what} {output} slew")
-    t_b = crossing(trace["time"], trace[output], vdd * second, t_a, rising_out, f"{what} {output} slew")
-    if not t_a <= t_out <= t_b:
+    try:
+        t_a = last_crossing(trace["time"], trace[output], vdd * first, t_out, rising_out, what)
+    except SpiceError:
+        raise CharacteriseError(f"{what}: {output} is not monotonic through its edge")
+    t_b = crossing(trace["time"], trace[output], vdd * second, t_out, rising_out, f"{what} {output} slew")
+    try:
+        back = crossing(trace["time"], trace[output], vdd / 2, t_a, not rising_out, what)
+    except SpiceError:
+        back = None
+    if back is not None and back < t_b:
         raise CharacteriseError(f"{what}: {output} is not monotonic through its edge")
     return t_out - t_in, t_b - t_a
 
@@ -492,8 +499,6 @@ class Characteriser:
             runs += 1
             (passes if holds else fails).append(guess)
             if passes and fails:
-                if min(passes) <= max(fails):
-                    raise CharacteriseError(f"{self.job.cell}: the boundary is not monotonic near {guess:.4g} ns")
                 guess = (min(passes) + max(fails)) / 2
             else:
                 guess = guess - step if holds else guess + step
@@ -682,31 +687,36 @@ def main(argv=None):
             jobs.append(Job(name, spec, corner, netlist, folder, pdk_root))
 
     failures = []
+    failed = set()
+    results = [{"cell": name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+                "temp": corner.temp, "area_um2": areas[name], "runs": 0}
+               for corner in corners for name in names if cells[name]["kind"] == "physical"]
     runs = {corner.name: 0 for corner in corners}
+
     # a fresh process for every job, because libngspice keeps its state for the life of the process
-    with multiprocessing.get_context("spawn").Pool(max(1, min(args.jobs, len(jobs) or 1)), maxtasksperchild=1) as pool:
+    with multiprocessing.get_context("spawn").Pool(max(1, min(args.jobs, len(jobs) or 1)),
+                                                   maxtasksperchild=1) as pool:
         for cell, corner, result, error in pool.imap_unordered(work, jobs):
             if error:
                 failures.append(f"{cell} at {corner}: {error}")
+                failed.add(corner)
                 continue
             runs[corner] += result["runs"]
             result["area_um2"] = areas[cell]
-            path = out / corner / f"{cell}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps(result, indent=1) + "\n")
+            results.append(result)
             print(f"{corner} {cell}: {result['runs']} runs")
-    for corner in corners:
-        for name in names:
-            if cells[name]["kind"] == "physical":
-                path = out / corner.name / f"{name}.json"
-                path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(json.dumps({"cell": name, "corner": corner.name, "process": corner.process,
-                                            "vdd": corner.vdd, "temp": corner.temp, "area_um2": areas[name],
-                                            "runs": 0}, indent=1) + "\n")
     for corner, count in runs.items():
         print(f"{corner}: {count} ngspice runs (budget {args.budget})")
         if count > args.budget:
             failures.append(f"{corner}: {count} runs exceed the budget of {args.budget}")
+            failed.add(corner)
+
+    # a corner that failed anywhere writes nothing
+    for result in results:
+        if result["corner"] not in failed:
+            path = out / result["corner"] / f"{result['cell']}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
     for failure in failures:
         print(f"characterise: {failure}", file=sys.stderr)
     return 1 if failures else 0

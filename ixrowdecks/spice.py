@@ -124,19 +124,38 @@ class Spice:
 # waveform measures
 
 def crossing(times, values, level, after, rising, what):
-    """First time after `after` at which values cross level in the given sense, linearly interpolated."""
+    """First time at or after `after` at which values cross level in the given sense, linearly interpolated."""
     for index in range(1, len(times)):
         if times[index] < after:
             continue
         before, now = values[index - 1], values[index]
         if rising and before < level <= now or not rising and before > level >= now:
             t0, t1 = times[index - 1], times[index]
-            return t0 + (level - before) * (t1 - t0) / (now - before)
+            when = t0 + (level - before) * (t1 - t0) / (now - before)
+            if when >= after:
+                return when
     raise SpiceError(f"{what}: no {'rising' if rising else 'falling'} crossing of {level:.4g} V after "
-                     f"{after * 1e9:.4g} ns")
+                     f"{after:.4g}")
+
+
+def last_crossing(times, values, level, before, rising, what):
+    """Last time at or before `before` at which values cross level in the given sense."""
+    for index in range(len(times) - 1, 0, -1):
+        if times[index - 1] > before:
+            continue
+        previous, now = values[index - 1], values[index]
+        if rising and previous < level <= now or not rising and previous > level >= now:
+            t0, t1 = times[index - 1], times[index]
+            when = t0 + (level - previous) * (t1 - t0) / (now - previous)
+            if when <= before:
+                return when
+    raise SpiceError(f"{what}: no {'rising' if rising else 'falling'} crossing of {level:.4g} V before "
+                     f"{before:.4g}")
 
 
 def integral(times, values, start, stop):
+    if len(times) < 2 or start < times[0] or stop > times[-1] or stop <= start:
+        raise SpiceError(f"window {start:.6g} to {stop:.6g} is not inside the run")
     total = 0.0
     for index in range(1, len(times)):
         t0, t1 = times[index - 1], times[index]

@@ -1,0 +1,680 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from ixrowdecks.characterise import (HIGH, LOADS, LOW, MODELS, SLEWS, CharacteriseError, Characteriser, Wave,
+                                     delay_and_slew, energy, evaluate, pin_charge, ramp, side_states)
+from ixrowdecks.spice import SpiceError, crossing, integral, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "char_decks"
+CELLS = ROOT / "cells" / "ixrow33.json"
+LIMITS = ROOT / "signoff" / "ixrow33.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LEF = ROOT / "build" / "lef" / "ixrow33.lef"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PARAMETERS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_parm.lib"
+VDD = 3.3
+
+# runs of the current characteriser at tt; a change that adds runs shows up here
+RUNS = {"INV_X1": 30, "CFGLAT": 172}
+
+
+def spec(cell):
+    return json.loads(CELLS.read_text())[cell]
+
+
+def environment():
+    return dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def characterise(out, *cells, netlists=EXTRACTED, lef=LEF, corner="tt", budget=1500, jobs=1):
+    command = [sys.executable, "-m", "ixrowdecks.characterise", "--cells", str(CELLS), "--limits", str(LIMITS),
+               "--corner", corner, "--netlists", str(netlists), "--lef", str(lef), "--out", str(out),
+               "--budget", str(budget), "--jobs", str(jobs), *cells]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment(), timeout=600)
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    out = tmp_path_factory.mktemp("char")
+    done = characterise(out, "INV_X1", "CFGLAT", jobs=2)
+    assert done.returncode == 0, done.stdout + done.stderr
+    results = {cell: json.loads((out / "tt" / f"{cell}.json").read_text()) for cell in RUNS}
+    return SimpleNamespace(out=out, stdout=done.stdout, results=results)
+
+
+# crossing
+
+def test_crossing_interpolates_both_senses():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 2.0, 2.0, 0.0]
+    assert crossing(times, values, 0.5, 0.0, True, "up") == pytest.approx(0.25)
+    assert crossing(times, values, 0.5, 0.0, False, "down") == pytest.approx(2.75)
+
+
+def test_crossing_after_the_start():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.0, 0.0, 2.0, 2.0]
+    assert crossing(times, values, 1.0, 0.0, True, "first") == pytest.approx(0.5)
+    assert crossing(times, values, 1.0, 1.5, True, "second") == pytest.approx(2.5)
+
+
+def test_crossing_just_before_the_start_is_not_taken():
+    # the first rise crosses at 0.5, inside a sample interval that ends after the start at 0.75
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 2.0, 0.0, 2.0, 2.0]
+    assert crossing(times, values, 1.0, 0.75, True, "second") == pytest.approx(2.5)
+
+
+def test_crossing_on_a_sample_at_the_start():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 0.0, 2.0, 2.0]
+    assert crossing(times, values, 2.0, 2.0, True, "edge") == pytest.approx(2.0)
+    with pytest.raises(SpiceError, match="no rising crossing"):
+        crossing(times, values, 2.0, 2.001, True, "edge")
+
+
+def test_crossing_refuses_wrong_sense_and_missing_level():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 1.0, 2.0]
+    with pytest.raises(SpiceError, match="no falling crossing"):
+        crossing(times, values, 1.5, 0.0, False, "down")
+    with pytest.raises(SpiceError, match="no rising crossing"):
+        crossing(times, values, 2.5, 0.0, True, "up")
+    with pytest.raises(SpiceError):
+        crossing([], [], 1.0, 0.0, True, "empty")
+
+
+# integral and value_at
+
+def test_integral_of_a_ramp_within_samples():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert integral(times, values, 1.0, 3.0) == pytest.approx(4.0)
+    assert integral(times, values, 0.5, 1.5) == pytest.approx(1.0)
+    assert integral(times, values, 0.0, 4.0) == pytest.approx(8.0)
+
+
+def test_integral_of_a_constant():
+    assert integral([0.0, 10.0], [2.0, 2.0], 1.0, 4.0) == pytest.approx(6.0)
+    assert integral([0.0, 10.0], [-2.0, -2.0], 0.0, 10.0) == pytest.approx(-20.0)
+
+
+def test_integral_refuses_a_window_outside_the_run():
+    times = [0.0, 10.0]
+    values = [1.0, 1.0]
+    assert integral(times, values, 0.0, 10.0) == pytest.approx(10.0)
+    with pytest.raises(SpiceError):
+        integral(times, values, 0.0, 10.5)
+    with pytest.raises(SpiceError):
+        integral(times, values, -0.5, 10.0)
+
+
+def test_value_at_interpolates():
+    times = [0.0, 1.0, 3.0]
+    values = [0.0, 2.0, 0.0]
+    assert value_at(times, values, 0.5) == pytest.approx(1.0)
+    assert value_at(times, values, 2.0) == pytest.approx(1.0)
+    assert value_at(times, values, 0.0) == pytest.approx(0.0)
+    assert value_at(times, values, 3.0) == pytest.approx(0.0)
+
+
+def test_value_at_refuses_a_time_outside_the_run():
+    times = [1.0, 2.0]
+    values = [0.0, 1.0]
+    with pytest.raises(SpiceError, match="outside the run"):
+        value_at(times, values, 0.999)
+    with pytest.raises(SpiceError, match="outside the run"):
+        value_at(times, values, 2.001)
+
+
+# delay_and_slew
+
+def edge_trace(rising_out):
+    """A rises from 1 to 2 ns; Y moves rail to rail from 2 to 3 ns."""
+    times = [0.0, 1.0, 2.0, 3.0, 10.0]
+    a = [0.0, 0.0, VDD, VDD, VDD]
+    low, high = (0.0, VDD) if rising_out else (VDD, 0.0)
+    return {"time": times, "A": a, "Y": [low, low, low, high, high]}
+
+
+def test_delay_and_slew_falling_output():
+    delay, slew = delay_and_slew(edge_trace(False), "A", "Y", 0.5, True, False, VDD, "inv")
+    assert delay == pytest.approx(1.0)
+    assert slew == pytest.approx(HIGH - LOW)
+
+
+def test_delay_and_slew_rising_output():
+    delay, slew = delay_and_slew(edge_trace(True), "A", "Y", 0.5, True, True, VDD, "buf")
+    assert delay == pytest.approx(1.0)
+    assert slew == pytest.approx(HIGH - LOW)
+
+
+def test_delay_and_slew_refuses_a_swapped_sense():
+    with pytest.raises(SpiceError, match="no rising crossing"):
+        delay_and_slew(edge_trace(False), "A", "Y", 0.5, True, True, VDD, "inv")
+    with pytest.raises(SpiceError, match="no falling crossing"):
+        delay_and_slew(edge_trace(False), "A", "Y", 0.5, False, False, VDD, "inv")
+
+
+def test_delay_and_slew_refuses_an_output_that_never_crosses():
+    trace = edge_trace(False)
+    trace["Y"] = [VDD, VDD, VDD, 0.6 * VDD, 0.6 * VDD]
+    with pytest.raises(SpiceError, match="Y"):
+        delay_and_slew(trace, "A", "Y", 0.5, True, False, VDD, "stuck")
+
+
+def test_delay_and_slew_refuses_a_bounce_through_the_edge():
+    trace = {"time": [0.0, 1.0, 2.0, 3.0, 4.0, 5.0],
+             "A": [0.0, 0.0, VDD, VDD, VDD, VDD],
+             "Y": [0.4 * VDD, 0.4 * VDD, 0.6 * VDD, 0.0, VDD, VDD]}
+    with pytest.raises(CharacteriseError, match="not monotonic"):
+        delay_and_slew(trace, "A", "Y", 0.5, True, True, VDD, "bounce")
+
+
+def test_delay_and_slew_ignores_an_earlier_bump():
+    # a bump through 20 % but not 50 % lies 3 ns before a clean edge from 5 to 6 ns
+    trace = {"time": [0.0, 1.0, 1.5, 2.0, 4.0, 4.5, 5.0, 6.0, 10.0],
+             "A": [0.0, 0.0, 0.0, 0.0, 0.0, VDD, VDD, VDD, VDD],
+             "Y": [0.0, 0.0, 0.3 * VDD, 0.0, 0.0, 0.0, 0.0, VDD, VDD]}
+    delay, slew = delay_and_slew(trace, "A", "Y", 3.5, True, True, VDD, "bump")
+    assert delay == pytest.approx(1.25)
+    assert slew == pytest.approx(HIGH - LOW)
+
+
+# energy and pin_charge
+
+def test_energy_of_a_constant_supply_current():
+    # 1 mA out of VDD for 1 ns is 1 pC, 3.3 pJ at 3.3 V
+    trace = {"time": [0.0, 1.0, 2.0], "ivdd": [-1e-3, -1e-3, -1e-3]}
+    assert energy(trace, 0.0, 1.0, VDD, 0.0, 0.0, False) == pytest.approx(3.3)
+    assert energy(trace, 0.0, 2.0, VDD, 0.0, 0.0, False) == pytest.approx(6.6)
+
+
+def test_energy_takes_off_leakage_and_the_load_on_a_rise():
+    trace = {"time": [0.0, 1.0], "ivdd": [-1e-3, -1e-3]}
+    # 1 uW of leakage over 1 ns is 1e-3 pJ
+    assert energy(trace, 0.0, 1.0, VDD, 1e6, 0.0, False) == pytest.approx(3.3 - 1e-3)
+    # a rise also charges 0.1 pF to 3.3 V from VDD, 1.089 pJ
+    rise = energy(trace, 0.0, 1.0, VDD, 0.0, 0.1, True)
+    fall = energy(trace, 0.0, 1.0, VDD, 0.0, 0.1, False)
+    assert fall - rise == pytest.approx(0.1 * VDD * VDD)
+    assert fall == pytest.approx(3.3)
+
+
+def test_energy_sign_follows_the_supply_current():
+    trace = {"time": [0.0, 1.0], "ivdd": [1e-3, 1e-3]}
+    assert energy(trace, 0.0, 1.0, VDD, 0.0, 0.0, False) == pytest.approx(-3.3)
+
+
+def test_pin_charge_of_a_ramped_capacitor():
+    # 5 fF driven 0 to 3.3 V in 1 ns draws 16.5 uA out of the source's positive node
+    current = 5e-15 * VDD / 1e-9
+    trace = {"time": [0.0, 1.0, 2.0, 3.0], "iA": [0.0, -current, -current, 0.0]}
+    assert pin_charge(trace, "A", 1.0, 2.0, VDD) == pytest.approx(5e-3)
+    trace["iA"] = [0.0, current, current, 0.0]
+    assert pin_charge(trace, "A", 1.0, 2.0, VDD) == pytest.approx(5e-3)
+
+
+# stimulus
+
+def test_ramp_takes_slew_over_the_thresholds():
+    assert ramp(0.6) == pytest.approx(1.0)
+    assert ramp(0.25) == pytest.approx(0.25 / 0.6)
+
+
+def test_wave_points():
+    points = Wave(0.0).to(1.0, VDD, 0.6).to(5.0, 0.0, 0.3).points()
+    assert [time for time, _ in points] == pytest.approx([0.0, 1.0, 2.0, 5.0, 5.5, 1000.0])
+    assert [level for _, level in points] == pytest.approx([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+
+
+def test_wave_points_sorts_ramps():
+    points = Wave(VDD).to(5.0, VDD, 0.6).to(1.0, 0.0, 0.6).points()
+    assert [level for _, level in points] == pytest.approx([VDD, VDD, 0.0, 0.0, VDD, VDD])
+
+
+def test_wave_refuses_overlapping_ramps():
+    end = 1.0 + ramp(0.6)
+    Wave(0.0).to(1.0, VDD, 0.6).to(end, 0.0, 0.6).points()
+    with pytest.raises(CharacteriseError, match="overlapping"):
+        Wave(0.0).to(1.0, VDD, 0.6).to(end - 1e-3, 0.0, 0.6).points()
+
+
+def mid_crossings(wave):
+    points = wave.points()
+    times = [time for time, _ in points]
+    levels = [level for _, level in points]
+    return (crossing(times, levels, VDD / 2, 0.0, True, "pulse"),
+            crossing(times, levels, VDD / 2, 0.0, False, "pulse"), max(levels))
+
+
+@pytest.mark.parametrize("width", [2.0, ramp(0.6), ramp(0.6) * 0.999, 0.3, 0.01])
+def test_pulse_keeps_its_mid_points(width):
+    rise, fall, peak = mid_crossings(Wave(0.0).pulse(3.0, 3.0 + width, 0.6, VDD))
+    assert rise == pytest.approx(3.0)
+    assert fall == pytest.approx(3.0 + width)
+    expected = VDD if width >= ramp(0.6) else VDD * (0.5 + width / (2 * ramp(0.6)))
+    assert peak == pytest.approx(expected)
+    assert peak <= VDD
+
+
+def test_narrow_pulse_keeps_the_ramp_rate():
+    points = Wave(0.0).pulse(3.0, 3.2, 0.6, VDD).points()
+    rate = VDD / ramp(0.6)
+    assert [level for _, level in points] == pytest.approx([0.0, 0.0, 0.6 * VDD, 0.6 * VDD, 0.0, 0.0])
+    for (t0, v0), (t1, v1) in ((points[1], points[2]), (points[3], points[4])):
+        assert abs(v1 - v0) / (t1 - t0) == pytest.approx(rate)
+
+
+# cell functions
+
+@pytest.mark.parametrize("expression, values, expected", [
+    ("!A", {"A": 0}, True),
+    ("!A", {"A": 1}, False),
+    ("A", {"A": 1}, True),
+    ("1", {}, True),
+    ("0", {}, False),
+    ("IQ", {"IQ": 1, "D": 0}, True),
+    ("(A0&!IQ)|(A1&IQ)", {"A0": 1, "A1": 0, "IQ": 0}, True),
+    ("(A0&!IQ)|(A1&IQ)", {"A0": 1, "A1": 0, "IQ": 1}, False),
+    ("(A0&!IQ)|(A1&IQ)", {"A0": 0, "A1": 1, "IQ": 1}, True),
+])
+def test_evaluate(expression, values, expected):
+    assert evaluate(expression, values) is expected
+
+
+def test_evaluate_refuses_an_unknown_pin():
+    with pytest.raises(CharacteriseError, match="names B"):
+        evaluate("A&B", {"A": 1})
+
+
+def test_evaluate_refuses_a_garbled_function():
+    with pytest.raises((CharacteriseError, SyntaxError)):
+        evaluate("A&", {"A": 1})
+
+
+def test_side_states_inverter():
+    states = side_states(spec("INV_X1"), "A", "Y", ["A"])
+    assert states == [({}, None, "negative_unate")]
+
+
+def test_side_states_mux_data():
+    rmux = spec("RMUX2")
+    states = side_states(rmux, "A0", "Y", rmux["inputs"])
+    assert len(states) == 6
+    assert {sense for _, _, sense in states} == {"positive_unate"}
+    for values, stored, _ in states:
+        assert stored == 0
+        if values["WE"]:
+            assert values["S"] == 0
+
+
+def test_side_states_mux_select():
+    rmux = spec("RMUX2")
+    states = side_states(rmux, "S", "Y", rmux["inputs"])
+    senses = {(values["A0"], values["A1"]): sense for values, _, sense in states}
+    assert senses == {(0, 1): "positive_unate", (1, 0): "negative_unate"}
+    assert all(values["WE"] == 1 for values, _, _ in states)
+
+
+def test_side_states_latch_data():
+    latch = spec("CFGLAT")
+    assert side_states(latch, "D", "Q", latch["inputs"]) == [({"WE": 1}, None, "positive_unate")]
+
+
+# worst-case selection, with the simulator replaced by given delays
+
+class Table(Characteriser):
+    def __init__(self, cell, delays):
+        self.job = SimpleNamespace(cell=cell)
+        self.spec = spec(cell)
+        self.bench = SimpleNamespace(inputs=self.spec["inputs"], outputs=list(self.spec["outputs"]))
+        self.latch = self.spec.get("latch")
+        self.result = {"arcs": []}
+        self.delays = delays
+        self.runs = []
+
+    def arc_run(self, related, output, values, stored, sense, slew, load):
+        self.runs.append((json.dumps(values, sort_keys=True), sense, slew, load))
+        return {key: self.delays(values, sense, key, slew, load) for key in ("rise", "fall")}
+
+
+def test_select_arc_is_non_unate_with_the_slower_state_per_point():
+    # the A0 = 1 state is slower on rises at the reference point and the A1 = 1 state on falls,
+    # and the order turns over at the smallest slew
+    def delays(values, sense, key, slew, load):
+        slow = (values["A1"] == 1) == (key == "fall")
+        if slew == SLEWS[0]:
+            slow = not slow
+        delay = (2.0 if slow else 1.0) + load
+        return delay, 10 * delay, 100 * delay
+
+    table = Table("RMUX2", delays)
+    table.combinational("S", "Y")
+    arc = table.result["arcs"][0]
+    assert arc["sense"] == "non_unate"
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            for key in ("rise", "fall"):
+                assert arc[f"cell_{key}"][i][j] == pytest.approx(2.0 + load)
+                assert arc[f"{key}_transition"][i][j] == pytest.approx(10 * (2.0 + load))
+                assert arc[f"{key}_power"][i][j] == pytest.approx(100 * (2.0 + load))
+
+
+def test_data_arc_keeps_transition_of_the_slowest_state():
+    # the slower state has the faster transition, and the table keeps the pair from one run
+    # (the A1 = 1 states are slower on rises except at the largest load)
+    def delays(values, sense, key, slew, load):
+        slow = values["A1"] == (1 if key == "rise" else 0)
+        if load == LOADS[-1]:
+            slow = not slow
+        return (2.0, 0.1, 0.0) if slow else (1.0, 0.5, 0.0)
+
+    table = Table("RMUX2", delays)
+    table.combinational("A0", "Y")
+    arc = table.result["arcs"][0]
+    assert arc["sense"] == "positive_unate"
+    for key in ("rise", "fall"):
+        assert arc[f"cell_{key}"] == [[pytest.approx(2.0)] * len(LOADS)] * len(SLEWS)
+        assert arc[f"{key}_transition"] == [[pytest.approx(0.1)] * len(LOADS)] * len(SLEWS)
+
+
+def test_inverter_arc_is_negative_unate():
+    table = Table("INV_X1", lambda values, sense, key, slew, load: (slew + load, slew, 0.0))
+    table.combinational("A", "Y")
+    arc = table.result["arcs"][0]
+    assert arc["sense"] == "negative_unate"
+    assert arc["cell_rise"][4][0] == pytest.approx(SLEWS[4] + LOADS[0])
+    assert len(table.runs) == 1 + len(SLEWS) * len(LOADS)
+
+
+def test_table_refuses_a_missing_edge():
+    table = Table("INV_X1", None)
+    with pytest.raises(CharacteriseError, match="no fall edge"):
+        table.table_arc("A", "Y", "negative_unate", "combinational", {"rise": [({}, None, "negative_unate")]},
+                        lambda state, slew, load: {})
+
+
+# secant search of a constraint
+
+def boundary(at, moved=0.28):
+    return lambda value: (value >= at, moved if value >= at else None)
+
+
+def test_search_brackets_the_boundary():
+    passing, failing = Table("CFGLAT", None).search(boundary(0.3), 2.5, 0.05)
+    assert failing < 0.3 <= passing
+    assert passing - failing < 0.02
+
+
+def test_search_from_a_guess_above_the_boundary():
+    passing, failing = Table("CFGLAT", None).search(boundary(-0.2), 2.5, 0.25, guess=0.1)
+    assert failing < -0.2 <= passing
+
+
+def test_search_refuses_a_failing_start():
+    with pytest.raises(CharacteriseError, match="does not hold"):
+        Table("CFGLAT", None).search(boundary(3.0), 2.5, 0.05)
+
+
+def test_search_refuses_a_start_without_a_node_move():
+    with pytest.raises(CharacteriseError, match="does not hold"):
+        Table("CFGLAT", None).search(lambda value: (True, None), 2.5, 0.05)
+
+
+def test_search_refuses_an_unbracketed_boundary():
+    with pytest.raises(CharacteriseError, match="not bracketed"):
+        Table("CFGLAT", None).search(boundary(-100.0), 2.5, 0.05)
+
+
+# command line failures
+
+def no_json(out, cell):
+    return not (out / "tt" / f"{cell}.json").exists()
+
+
+def test_missing_netlist(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    done = characterise(tmp_path / "out", "INV_X1", netlists=tmp_path / "netlists")
+    assert done.returncode == 1
+    assert "no extracted netlist" in done.stderr
+    assert no_json(tmp_path / "out", "INV_X1")
+
+
+def test_unknown_device_model(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    text = (EXTRACTED / "INV_X1.spice").read_text()
+    assert "sg13_hv_nmos" in text
+    (netlists / "INV_X1.spice").write_text(text.replace("sg13_hv_nmos", "nokit_hv_nmos"))
+    done = characterise(tmp_path / "out", "INV_X1", netlists=netlists)
+    assert done.returncode == 1
+    assert "INV_X1 at tt" in done.stderr and "nokit_hv_nmos" in done.stderr
+    assert no_json(tmp_path / "out", "INV_X1")
+
+
+def test_corner_not_in_limits(tmp_path):
+    done = characterise(tmp_path / "out", "INV_X1", corner="ff")
+    assert done.returncode == 1
+    assert "no corner ff" in done.stderr
+    assert no_json(tmp_path / "out", "INV_X1")
+
+
+def test_budget_exceeded(tmp_path):
+    done = characterise(tmp_path / "out", "INV_X1", budget=10)
+    assert done.returncode == 1
+    assert "exceed the budget of 10" in done.stderr
+    assert no_json(tmp_path / "out", "INV_X1")
+
+
+def test_lef_without_the_macro(tmp_path):
+    done = characterise(tmp_path / "out", "INV_X1", lef=CASES / "no_inv.lef")
+    assert done.returncode == 1
+    assert "no MACRO" in done.stderr and "INV_X1" in done.stderr
+    assert no_json(tmp_path / "out", "INV_X1")
+
+
+# second simulations
+
+def run_deck(name, folder, cell="INV_X1"):
+    shutil.copy(CASES / name, folder / name)
+    shutil.copy(CASES / "spiceinit", folder / ".spiceinit")
+    shutil.copy(EXTRACTED / f"{cell}.spice", folder / f"{cell}.spice")
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                          env=environment(), timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def inverter_deck(tmp_path_factory):
+    return run_deck("inv_delay.spice", tmp_path_factory.mktemp("inv_delay"))
+
+
+@pytest.fixture(scope="module")
+def latch_deck(tmp_path_factory):
+    return run_deck("cfglat_window.spice", tmp_path_factory.mktemp("cfglat_window"), cell="CFGLAT")
+
+
+def measure(text, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+    assert found, f"no measure {name} in the ngspice output"
+    return float(found.group(1))
+
+
+@pytest.mark.parametrize("name", ["inv_delay.spice", "inv_leakage.spice", "inv_leakage_gmin.spice",
+                                  "cfglat_window.spice"])
+def test_decks_use_the_characteriser_models(name):
+    lines = (CASES / name).read_text().splitlines()
+    for library, section in MODELS:
+        assert f".lib {library} {section.format(process='tt')}" in lines
+    assert ".temp 25" in lines
+    assert "vvdd vdd 0 3.3" in lines
+
+
+def test_inverter_delay_against_a_deck(library, inverter_deck):
+    rise, fall = measure(inverter_deck, "rise_delay") * 1e9, measure(inverter_deck, "fall_delay") * 1e9
+    arc = library.results["INV_X1"]["arcs"][0]
+    i, j = SLEWS.index(0.25), LOADS.index(0.015)
+    assert arc["cell_rise"][i][j] == pytest.approx(rise, rel=0.02)
+    assert arc["cell_fall"][i][j] == pytest.approx(fall, rel=0.02)
+    assert abs(rise - fall) > 0.02 * max(rise, fall)
+
+
+def test_inverter_transition_against_a_deck(library, inverter_deck):
+    rise, fall = measure(inverter_deck, "rise_slew") * 1e9, measure(inverter_deck, "fall_slew") * 1e9
+    arc = library.results["INV_X1"]["arcs"][0]
+    i, j = SLEWS.index(0.25), LOADS.index(0.015)
+    assert arc["rise_transition"][i][j] == pytest.approx(rise, rel=0.02)
+    assert arc["fall_transition"][i][j] == pytest.approx(fall, rel=0.02)
+    assert abs(rise - fall) > 0.02 * max(rise, fall)
+
+
+def test_inverter_energy_against_a_deck(library, inverter_deck):
+    # the deck integrates the supply current over each input ramp and the 5.4 ns after it
+    window_ns = ramp(0.25) + 5.4
+    result = library.results["INV_X1"]
+    leakage_pj = result["cell_leakage"] * 1e-12 * window_ns * 1e-9 * 1e12
+    fall = -measure(inverter_deck, "fall_charge") * VDD * 1e12 - leakage_pj
+    rise = -measure(inverter_deck, "rise_charge") * VDD * 1e12 - leakage_pj - 0.015 * VDD * VDD
+    arc = result["arcs"][0]
+    i, j = SLEWS.index(0.25), LOADS.index(0.015)
+    assert arc["rise_power"][i][j] == pytest.approx(rise, rel=0.02)
+    # a falling output draws only crowbar current from VDD, which leaves a small and noisy figure
+    assert arc["fall_power"][i][j] == pytest.approx(fall, rel=0.2)
+    assert rise > 10 * fall > 0
+
+
+# the characteriser takes leakage at the default gmin and at 1e-15 S and requires the two to agree
+@pytest.mark.parametrize("deck", ["inv_leakage.spice", "inv_leakage_gmin.spice"])
+def test_inverter_leakage_against_a_deck(library, tmp_path, deck):
+    text = run_deck(deck, tmp_path)
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].isdigit():
+            rows[float(words[1])] = (float(words[2]), float(words[3]))
+    assert 0.0 in rows, "no row at A = 0 in the ngspice output"
+    current, output = rows[0.0]
+    assert output == pytest.approx(VDD, abs=0.01)
+    leakage = {entry["when"]: entry["value"] for entry in library.results["INV_X1"]["leakage"]}
+    assert leakage["!A"] == pytest.approx(-current * VDD * 1e12, rel=0.05)
+    assert -current > 0
+
+
+def oxide(device):
+    """Oxide thickness in m and relative permittivity from the device's PSP card."""
+    found = re.search(rf"toxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_hv_{device}_toxo'\s+epsroxo\s*=\s*([0-9.]+)",
+                      PARAMETERS.read_text())
+    assert found, f"no toxo for sg13g2_hv_{device} in {PARAMETERS}"
+    return float(found.group(1)), float(found.group(2))
+
+
+def test_inverter_capacitance_against_device_sizes(library):
+    # line 74 of sg13g2_moshv_parm.lib reads  toxo = '7.4256e-09*sg13g2_hv_nmos_toxo'  epsroxo = 3.9
+    # line 357 of sg13g2_moshv_parm.lib reads  toxo = '6.945e-09*sg13g2_hv_pmos_toxo'  epsroxo = 3.9
+    # and the tt section of cornerMOShv.lib sets both factors to 1.0
+    assert oxide("nmos") == (7.4256e-9, 3.9)
+    assert oxide("pmos") == (6.945e-9, 3.9)
+
+    # lov at pre_layout=0, as extracted, is 53.866 nm a side for nmos (line 87) and 10.71 nm for pmos (line 370)
+    devices = {"nmos": (1.0e-6, 0.45e-6, 6.3866e-8 - 1e-8), "pmos": (1.5e-6, 0.45e-6, 3.471e-8 - 2.4e-8)}
+    calculated = 0.0
+    for device, (width, length, overlap) in devices.items():
+        thickness, permittivity = oxide(device)
+        area_cap = 8.8541878e-12 * permittivity / thickness
+        # the drain side counts twice, because Y swings against A
+        calculated += area_cap * width * (length + 3 * overlap)
+    calculated_pf = calculated * 1e12
+    assert calculated_pf == pytest.approx(6.44e-3, rel=0.01)
+    measured = library.results["INV_X1"]["pins"]["A"]["capacitance"]
+    assert 1 / 1.5 < measured / calculated_pf < 1.5
+
+
+# leads and widths of cfglat_window.spice, in ns, at an enable slew of 0.25 ns
+LATE_LEAD, EARLY_LEAD = 0.15, 0.30
+NARROW, WIDE = 0.12, 0.35
+
+
+def test_latch_window_against_a_deck(library, latch_deck):
+    # D rising 0.15 ns before the enable closes leaves Q low throughout, and 0.30 ns before it is stored
+    assert measure(latch_deck, "late_peak") < VDD / 2
+    assert measure(latch_deck, "late_end") < VDD / 2
+    assert measure(latch_deck, "early_end") > VDD / 2
+    result = library.results["CFGLAT"]
+    i = constraint(result, "setup_falling")["index_1"].index(0.25)
+    setup = constraint(result, "setup_falling")["rise_constraint"][i][0]
+    hold = constraint(result, "hold_falling")["rise_constraint"][i][0]
+    assert LATE_LEAD < setup <= EARLY_LEAD
+    assert -EARLY_LEAD < hold <= -LATE_LEAD
+
+
+def test_latch_pulse_width_against_a_deck(library, latch_deck):
+    # the narrow pulse leaves each old bit in place, the wide one stores both new bits
+    assert measure(latch_deck, "narrow_up_end") < VDD / 2
+    assert measure(latch_deck, "narrow_down_end") > VDD / 2
+    assert measure(latch_deck, "wide_up_end") > VDD / 2
+    assert measure(latch_deck, "wide_down_end") < VDD / 2
+    width = constraint(library.results["CFGLAT"], "min_pulse_width")
+    assert NARROW < width["rise_constraint"][width["index_1"].index(0.25)] <= WIDE
+
+
+# run count and the latch
+
+def test_run_count(library):
+    total = re.search(r"^tt: (\d+) ngspice runs \(budget 1500\)$", library.stdout, re.M)
+    assert total, library.stdout
+    counts = {cell: result["runs"] for cell, result in library.results.items()}
+    assert int(total.group(1)) == sum(counts.values())
+    for cell, count in counts.items():
+        assert f"tt {cell}: {count} runs" in library.stdout
+        assert 0 < count <= RUNS[cell]
+    assert sum(counts.values()) <= sum(RUNS.values())
+
+
+def constraint(result, kind):
+    found = [entry for entry in result["constraints"] if entry["type"] == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_latch_write_window(library):
+    result = library.results["CFGLAT"]
+    setup = constraint(result, "setup_falling")
+    hold = constraint(result, "hold_falling")
+    for key in ("rise_constraint", "fall_constraint"):
+        assert len(setup[key]) == len(setup["index_1"]) == len(hold[key])
+        for setup_row, hold_row in zip(setup[key], hold[key]):
+            for before, after in zip(setup_row, hold_row):
+                assert before > 0
+                assert after > -before
+
+
+def test_latch_pulse_width(library):
+    width = constraint(library.results["CFGLAT"], "min_pulse_width")
+    assert len(width["rise_constraint"]) == len(width["index_1"])
+    assert all(value > 0 for value in width["rise_constraint"])
+
+
+def test_latch_leakage(library):
+    result = library.results["CFGLAT"]
+    entries = result["leakage"]
+    conditions = [entry["when"] for entry in entries]
+    assert len(conditions) == len(set(conditions)) == 6
+    values = [entry["value"] for entry in entries]
+    assert all(math.isfinite(value) and value > 0 for value in values)
+    assert result["cell_leakage"] == pytest.approx(sum(values) / len(values), rel=1e-9)
+    for when in conditions:
+        terms = set(when.split("&"))
+        if "WE" in terms:
+            assert ("D" in terms) == ("Q" in terms)

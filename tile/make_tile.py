@@ -1,0 +1,227 @@
+"""Structural Verilog for the configuration tile, from the row cells of the signoff configuration."""
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CHANNELS = 4
+ENABLE_STAGES = 2
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+# role of each row cell in the tile, and the pins the role connects
+ROLES = {
+    "BUF_X2": "enable",
+    "INV_X1": "channel",
+    "RMUX2": "mux",
+    "TIEHI": "one",
+    "TIELO": "zero",
+    "CFGLAT": "spare_latch",
+}
+
+PINS = {
+    "enable": {"inputs": ["A"], "outputs": ["Y"]},
+    "channel": {"inputs": ["A"], "outputs": ["Y"]},
+    "mux": {"inputs": ["A0", "A1", "S", "WE"], "outputs": ["Y"]},
+    "one": {"inputs": [], "outputs": ["Y"]},
+    "zero": {"inputs": [], "outputs": ["Y"]},
+    "spare_latch": {"inputs": ["D", "WE"], "outputs": ["Q"]},
+}
+
+PORTS = [
+    ("input", "CFG_WE", None),
+    ("input", "SEL", CHANNELS),
+    ("input", "IN", CHANNELS),
+    ("output", "OUT", CHANNELS),
+    ("input", "D_SPARE", None),
+    ("output", "Q_SPARE", None),
+    ("output", "CONST_OUT", None),
+]
+
+
+class TileError(Exception):
+    pass
+
+
+class Netlist:
+    def __init__(self, functions):
+        self.functions = functions
+        self.wires = {}
+        self.instances = []
+
+    def wire(self, name, width=None):
+        self.wires[name] = width
+        return name
+
+    def add(self, cell, name, pins):
+        self.instances.append((cell, name, pins))
+
+    def used(self):
+        return {cell for cell, _, _ in self.instances}
+
+    def inverts(self, cell):
+        # a one-input cell inverts when its function is the complement of its input
+        (source,) = self.functions[cell]["inputs"]
+        (function,) = self.functions[cell]["outputs"].values()
+        if function.replace(" ", "") == f"!{source}":
+            return True
+        if function.replace(" ", "") == source:
+            return False
+        raise TileError(f"{cell}: output {function} is neither {source} nor !{source}")
+
+
+def read_config(path):
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise TileError(f"{path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise TileError(f"{path}: not TOML ({error})")
+    cells = config.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(name, str) for name in cells):
+        raise TileError(f"{path}: [library] cells is not a list of cell names")
+    for name in cells:
+        if not NAME.match(name):
+            raise TileError(f"{path}: '{name}' is not a cell name")
+    if len(set(cells)) != len(cells):
+        raise TileError(f"{path}: [library] cells names a cell twice")
+    return cells
+
+
+def read_functions(path):
+    try:
+        functions = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise TileError(f"{path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise TileError(f"{path}: not JSON ({error.msg} at line {error.lineno})")
+    if not isinstance(functions, dict):
+        raise TileError(f"{path}: not an object of cells")
+    for name, cell in functions.items():
+        if not isinstance(cell, dict) or not isinstance(cell.get("kind"), str) \
+                or not isinstance(cell.get("inputs"), list) or not isinstance(cell.get("outputs"), dict):
+            raise TileError(f"{path}: {name} has no kind, inputs and outputs")
+    return functions
+
+
+def cells_by_role(configured, functions):
+    roles = {role: [] for role in PINS}
+    for name in configured:
+        if name not in functions:
+            raise TileError(f"{name}: configured but not in the cell functions")
+        if functions[name]["kind"] == "physical":
+            continue
+        role = ROLES.get(name)
+        if role is None:
+            raise TileError(f"{name}: no role in the tile, so the cell cannot be placed")
+        expected = PINS[role]
+        found = {"inputs": list(functions[name]["inputs"]), "outputs": list(functions[name]["outputs"])}
+        if found != expected:
+            raise TileError(f"{name}: pins {found} do not fit the {role} role, which needs {expected}")
+        roles[role].append(name)
+    for role, names in roles.items():
+        if not names:
+            raise TileError(f"no configured cell has the {role} role")
+    return roles
+
+
+# role builders
+
+def build_enable(netlist, cells):
+    # the latches must be opaque while CFG_WE is low, so the path may not invert
+    stages = [cells[k % len(cells)] for k in range(max(ENABLE_STAGES, len(cells)))]
+    inversions = sum(netlist.inverts(cell) for cell in stages)
+    if inversions % 2:
+        raise TileError(f"write-enable path {' -> '.join(stages)} inverts CFG_WE")
+    net = "CFG_WE"
+    for k, cell in enumerate(stages):
+        out = netlist.wire("we_latch" if k == len(stages) - 1 else f"we_stage{k}")
+        netlist.add(cell, f"enable{k}", {"A": net, "Y": out})
+        net = out
+    return net
+
+
+def build_ties(netlist, roles):
+    one = netlist.wire("one")
+    zero = netlist.wire("zero")
+    netlist.add(roles["one"][0], "tie_one", {"Y": one})
+    netlist.add(roles["zero"][0], "tie_zero", {"Y": zero})
+    return one, zero
+
+
+def build_channels(netlist, roles, enable):
+    muxes, stages = roles["mux"], roles["channel"]
+    netlist.wire("routed", CHANNELS)
+    netlist.wire("middle", CHANNELS)
+    for i in range(CHANNELS):
+        netlist.add(muxes[i % len(muxes)], f"route{i}",
+                    {"A0": f"IN[{i}]", "A1": f"IN[{(i + 1) % CHANNELS}]", "S": f"SEL[{i}]",
+                     "WE": enable, "Y": f"routed[{i}]"})
+
+        first, second = stages[(2 * i) % len(stages)], stages[(2 * i + 1) % len(stages)]
+        if netlist.inverts(first) != netlist.inverts(second):
+            raise TileError(f"channel {i}: {first} into {second} inverts the channel")
+        netlist.add(first, f"drive{i}a", {"A": f"routed[{i}]", "Y": f"middle[{i}]"})
+        netlist.add(second, f"drive{i}b", {"A": f"middle[{i}]", "Y": f"OUT[{i}]"})
+
+
+def build_spares(netlist, roles, enable, one, zero):
+    # the spare mux keeps select 0, so CONST_OUT is a constant 1 from its tied A0
+    netlist.add(roles["mux"][0], "spare_mux",
+                {"A0": one, "A1": zero, "S": zero, "WE": enable, "Y": "CONST_OUT"})
+    netlist.add(roles["spare_latch"][0], "spare_latch", {"D": "D_SPARE", "WE": enable, "Q": "Q_SPARE"})
+
+
+def build(configured, functions):
+    roles = cells_by_role(configured, functions)
+    netlist = Netlist(functions)
+    enable = build_enable(netlist, roles["enable"])
+    one, zero = build_ties(netlist, roles)
+    build_channels(netlist, roles, enable)
+    build_spares(netlist, roles, enable, one, zero)
+
+    for name in configured:
+        if functions[name]["kind"] != "physical" and name not in netlist.used():
+            raise TileError(f"{name}: has a role but no place in the tile")
+    return netlist
+
+
+def write(netlist, config_path, cells_path):
+    lines = [f"// generated by tile/make_tile.py from {Path(config_path).name} and {Path(cells_path).name}",
+             "`timescale 1ns/1ps", "",
+             f"module tile ({', '.join(name for _, name, _ in PORTS)});"]
+    for direction, name, width in PORTS:
+        lines.append(f"  {direction} {f'[{width - 1}:0] ' if width else ''}{name};")
+    lines.append("")
+    for name, width in netlist.wires.items():
+        lines.append(f"  wire {f'[{width - 1}:0] ' if width else ''}{name};")
+    lines.append("")
+    for cell, name, pins in netlist.instances:
+        connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
+        lines.append(f"  {cell} {name} ({connections});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tile/make_tile.py")
+    parser.add_argument("--config", required=True, help="signoff configuration with [library] cells")
+    parser.add_argument("--cells", required=True, help="cell functions (cells/ixrow33.json)")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        netlist = build(read_config(args.config), read_functions(args.cells))
+    except TileError as error:
+        print(f"make_tile: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(write(netlist, args.config, args.cells))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

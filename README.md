@@ -13,8 +13,8 @@ layout against them, and the netlist never comes from the layout.
 | build the library and sign it off | `make signoff` |
 | run the tests | `make test` |
 
-`make signoff` builds the cells and views, extracts and characterises them, and then runs
-`signoff run signoff/ixrow33.toml`. Only a last line
+`make signoff` builds the cells and views, extracts and characterises them, places and routes the tile
+(`make tile`), and then runs `signoff run signoff/ixrow33.toml`. Only a last line
 of SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failing item stands in
 signoff/pending with its reason, and the library is not signed off. .ci/run installs what the build needs,
 runs both commands and prints the time of each stage and the open items.
@@ -29,6 +29,7 @@ runs both commands and prints the time of each stage and the open items.
 | ngspice 45 (libngspice) | characterisation, and the benches of signoff |
 | Magic, Netgen | run by signoff |
 | Icarus Verilog | the tile's write-enable testbench |
+| OpenROAD-flow-scripts in $FLOW_HOME | the routed tile, from a platform copy in build/platform (tile/README.md) |
 | IHP SG13G2 under $PDK_ROOT/ihp-sg13g2 | device models, DRC and LVS decks |
 
 `make venv` makes build/venv (klayout and pytest) and build/hdl21-venv (Hdl21 and ihp-hdl21 only). After a
@@ -64,6 +65,7 @@ that are not built yet are listed in signoff/pending.
 | ixrowdecks/ | stick compiler, rule table reader, LEF writer, characteriser, Liberty and Verilog writers, row arrangements, kit DRC runner |
 | cells/ | the cell functions that the characteriser and the Liberty and Verilog writers read |
 | views/ | generated SPICE, LEF, Liberty and Verilog, committed |
+| tile/ | the tile netlist and its generator, its testbench, and the flow configuration |
 | signoff/ | the signoff configuration, its locked limits and the open items |
 | tests/ | pytest tests, tests/cases (own inputs) |
 | doc/ | row template, stick format, design review |

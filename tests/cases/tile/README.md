@@ -1,0 +1,9 @@
+# Tile generator cases
+
+Each case must be refused by tile/make_tile.py with the message fragment below.
+
+| Files | Fault | Message holds |
+|---|---|---|
+| no_role.toml with no_role.json | XGATE, a made-up two-input cell, is configured and has no role in the tile | `XGATE: no role in the tile` |
+| no_role.toml with cells/ixrow33.json | XGATE is configured but has no function | `XGATE: configured but not in the cell functions` |
+| garbled.toml | the cell list is not closed | `not TOML` |
