@@ -54,7 +54,7 @@ of the rows that share a well are never more than D apart, and the first and las
 row's ends. A diffusion is then at most D from the near side of such a TAP, and the tie lies inside the TAP, at
 most w further. That gives D + w = 19.68 um along the row. A tie in the neighbouring row adds at most 2.52 um
 across the rail (from the p band's lower edge at 2.86 um to the top of TAP's n-tie at 4.70 um, mirrored), which
-gives at most sqrt(19.68^2 + 2.52^2) = 19.84 um, within L. The row DRC deck measures the actual distance on the
+gives at most sqrt(19.68^2 + 2.52^2) = 19.84 um, within L. `python -m ixrowdecks.tapdist` measures the actual distance on the
 routed tile.
 
 ## Design configuration
