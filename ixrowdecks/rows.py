@@ -1,12 +1,13 @@
 """Abutted rows of library cells in one GDS, odd rows flipped so that neighbouring rows share a rail."""
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from ixrowdecks import rules
 
 DBU = 0.001
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
@@ -18,13 +19,9 @@ class RowsError(Exception):
 
 def load_table(path):
     try:
-        from ixrowdecks import rules
-    except ImportError:
-        rules = None
-    if rules is not None and hasattr(rules, "load"):
         return rules.load(path)
-    with open(path) as handle:
-        return json.load(handle)
+    except rules.RuleError as error:
+        raise RowsError(str(error))
 
 
 def parse(text, source="<rows>"):

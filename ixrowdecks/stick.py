@@ -1,13 +1,14 @@
 """Stick diagram compiler: text sticks on a column grid to GDS, every dimension from the rule table."""
 
 import argparse
-import json
 import math
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from ixrowdecks import rules
 
 DBU = 0.001
 GRID = 5
@@ -22,13 +23,9 @@ class StickError(Exception):
 
 def load_table(path):
     try:
-        from ixrowdecks import rules
-    except ImportError:
-        rules = None
-    if rules is not None and hasattr(rules, "load"):
         return rules.load(path)
-    with open(path) as handle:
-        return json.load(handle)
+    except rules.RuleError as error:
+        raise StickError(str(error))
 
 
 def nm(value):
