@@ -115,8 +115,8 @@ def test_misnamed_netlist_fails(tmp_path):
 
 @pytest.mark.parametrize("text, message", [
     ('{"devices": {"allowed": ["sg13_hv_nmos"], "allowed": []}}', "duplicate key"),
-    ('{"devices": NaN}', "non-finite"),
-    ('{"devices": {"allowed": ["sg13_hv_nmos"]}}', "missing key"),
+    ('{"devices": NaN}', "devices: not a finite number"),
+    ('{"devices": {"allowed": ["sg13_hv_nmos"]}}', "devices.forbidden: missing"),
     ("devices = sg13_hv_nmos", "Expecting value"),
 ])
 def test_garbled_rules_fail(tmp_path, text, message):
