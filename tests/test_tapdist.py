@@ -206,7 +206,7 @@ def test_refused_layout(table, tmp_path, capsys, case, message):
 def test_refused_inputs(table, tmp_path, capsys):
     gds = draw(table, CASES / "lu_b_inside.rects", tmp_path)
     for arguments, message in [
-        ((CASES / "garbled.gds", "garbled", TABLE), "cannot be read"),
+        ((CASES / "garbled_stream.txt", "garbled", TABLE), "cannot be read"),
         ((tmp_path / "absent.gds", "absent", TABLE), "no such file"),
         ((gds, "nocell", TABLE), "no cell nocell"),
         ((gds, "lu_b_inside", GARBLED_TABLE), "truncated.json"),

@@ -21,7 +21,7 @@ the file's stem and runs `python -m ixrowdecks.tapdist` on it. The limit is the 
 | no_nwell.rects | lu_b_inside.rects without NWell | | | 1, no NWell |
 | empty.rects | no shapes | | | 1, no Activ |
 | slanted.rects | a triangle of n diffusion | | | 1, not Manhattan |
-| garbled.gds | text, not a GDS stream | | | 1, cannot be read |
+| garbled_stream.txt | text given where a GDS stream is expected | | | 1, cannot be read |
 
 The cases built from sticks in the test place a row of INV_X1 cells between two TAP cells, with FILL1 cells
 and a spacer of less than a site between each TAP and its group. The spacer sets the distance from each group's
