@@ -284,6 +284,14 @@ class Characteriser:
     def level(self, bit):
         return self.vdd if bit else 0.0
 
+    def edge(self, trace, related, output, start, slew, load, rising_in, rising_out):
+        """Delay, output slew and internal energy of one output edge that starts at `start`."""
+        delay, slew_out = delay_and_slew(trace, related, output, start - 0.1, rising_in, rising_out,
+                                         self.vdd, f"{self.job.cell} {related}->{output}")
+        work = energy(trace, start, start + ramp(slew) + SETTLE_NS * 0.9, self.vdd, self.leakage_mean,
+                      load, rising_out)
+        return delay, slew_out, work
+
     def note_capacitance(self, trace, pin, start, slew, rising):
         self.capacitance[pin]["rise" if rising else "fall"].append(
             pin_charge(trace, pin, start, start + ramp(slew), self.vdd))
@@ -309,11 +317,8 @@ class Characteriser:
         results = {}
         for start, rising_in in ((first, True), (second, False)):
             rising_out = rising_in == positive
-            delay, slew_out = delay_and_slew(trace, related, output, start - 0.1, rising_in, rising_out,
-                                             self.vdd, f"{self.job.cell} {related}->{output}")
-            work = energy(trace, start, start + ramp(slew) + SETTLE_NS * 0.9, self.vdd, self.leakage_mean,
-                          load, rising_out)
-            results["rise" if rising_out else "fall"] = (delay, slew_out, work)
+            results["rise" if rising_out else "fall"] = self.edge(trace, related, output, start, slew, load,
+                                                                  rising_in, rising_out)
             if slew == SLEWS[REFERENCE[0]] and load == LOADS[0]:
                 self.note_capacitance(trace, related, start, slew, rising_in)
         return results
@@ -389,11 +394,7 @@ class Characteriser:
             after = evaluate(self.spec["outputs"][output], dict(values, **{state: bit}))
             if before == after:
                 raise CharacteriseError(f"{self.job.cell}: {output} does not move with the stored bit")
-            delay, slew_out = delay_and_slew(trace, enable, output, start - 0.1, True, after,
-                                             self.vdd, f"{self.job.cell} {enable}->{output}")
-            work = energy(trace, start, start + ramp(slew) + SETTLE_NS * 0.9, self.vdd, self.leakage_mean,
-                          load, after)
-            results["rise" if after else "fall"] = (delay, slew_out, work)
+            results["rise" if after else "fall"] = self.edge(trace, enable, output, start, slew, load, True, after)
         if slew == SLEWS[REFERENCE[0]] and load == LOADS[0]:
             self.note_capacitance(trace, enable, first, slew, True)
             self.note_capacitance(trace, enable, closing, SLEWS[1], False)
