@@ -266,6 +266,19 @@ def pin_charge(trace, pin, start, stop, vdd):
     return abs(charge) / vdd * 1e12
 
 
+def slowest_states(runs):
+    """For each output edge, the states that were slowest in each sense, from (state, sense, results)."""
+    slowest = {}
+    for state, sense, results in runs:
+        for key, (delay, _, _) in results.items():
+            if (key, sense) not in slowest or delay > slowest[(key, sense)][0]:
+                slowest[(key, sense)] = (delay, state)
+    worst = {}
+    for (key, _), (_, state) in slowest.items():
+        worst.setdefault(key, []).append(state)
+    return worst
+
+
 # procedures
 
 class Characteriser:
@@ -332,15 +345,9 @@ class Characteriser:
 
         # slowest side state at the reference point, for each output edge
         slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
-        slowest = {}
-        for values, stored, state_sense in states:
-            for key, (delay, _, _) in self.arc_run(related, output, values, stored, state_sense,
-                                                   slew, load).items():
-                if (key, state_sense) not in slowest or delay > slowest[(key, state_sense)][0]:
-                    slowest[(key, state_sense)] = (delay, (values, stored, state_sense))
-        worst = {}
-        for (key, _), (_, state) in slowest.items():
-            worst.setdefault(key, []).append(state)
+        worst = slowest_states(((values, stored, state_sense), state_sense,
+                                self.arc_run(related, output, values, stored, state_sense, slew, load))
+                               for values, stored, state_sense in states)
         self.result["arcs"].append(self.table_arc(
             related, output, sense, "combinational", worst,
             lambda state, s, c: self.arc_run(related, output, state[0], state[1], state[2], s, c)))
@@ -375,6 +382,18 @@ class Characteriser:
 
     # enable arc of a latch
 
+    def showing(self, output):
+        """Side inputs under which output shows the stored bit, each with the output for a stored 0."""
+        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
+        others = [pin for pin in self.bench.inputs if pin not in (enable, data)]
+        found = []
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, combo))
+            low = evaluate(self.spec["outputs"][output], dict(values, **{state: 0}))
+            if low != evaluate(self.spec["outputs"][output], dict(values, **{state: 1})):
+                found.append((values, low))
+        return found
+
     def enable_run(self, output, values, slew, load):
         """The enable opens on 1 with 0 stored, closes, then opens on 0 with 1 stored."""
         enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
@@ -401,26 +420,13 @@ class Characteriser:
         return results
 
     def enable_arc(self, output):
-        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
-        others = [pin for pin in self.bench.inputs if pin not in (enable, data)]
-        candidates = []
-        for combo in itertools.product((0, 1), repeat=len(others)):
-            values = dict(zip(others, combo))
-            if evaluate(self.spec["outputs"][output], dict(values, **{state: 0})) != \
-                    evaluate(self.spec["outputs"][output], dict(values, **{state: 1})):
-                candidates.append(values)
+        enable = self.latch["enable"]
+        candidates = self.showing(output)
         if not candidates:
             raise CharacteriseError(f"{self.job.cell}: {output} does not depend on the stored bit")
         slew, load = SLEWS[REFERENCE[0]], LOADS[REFERENCE[1]]
-        slowest = {}
-        for values in candidates:
-            for key, (delay, _, _) in self.enable_run(output, values, slew, load).items():
-                sense = evaluate(self.spec["outputs"][output], dict(values, **{state: 1}))
-                if (key, sense) not in slowest or delay > slowest[(key, sense)][0]:
-                    slowest[(key, sense)] = (delay, values)
-        worst = {}
-        for (key, _), (_, values) in slowest.items():
-            worst.setdefault(key, []).append(values)
+        worst = slowest_states((values, not low, self.enable_run(output, values, slew, load))
+                               for values, low in candidates)
         self.result["arcs"].append(self.table_arc(
             enable, output, "non_unate", "rising_edge", worst,
             lambda values, s, c: self.enable_run(output, values, s, c)))
@@ -429,14 +435,9 @@ class Characteriser:
 
     def observer(self):
         """An output and side inputs under which the output shows the stored bit."""
-        enable, data, state = self.latch["enable"], self.latch["data"], self.latch["state"]
-        others = [pin for pin in self.bench.inputs if pin not in (enable, data)]
         for output in self.bench.outputs:
-            for combo in itertools.product((0, 1), repeat=len(others)):
-                values = dict(zip(others, combo))
-                low = evaluate(self.spec["outputs"][output], dict(values, **{state: 0}))
-                if low != evaluate(self.spec["outputs"][output], dict(values, **{state: 1})):
-                    return output, values, low
+            for values, low in self.showing(output):
+                return output, values, low
         raise CharacteriseError(f"{self.job.cell}: no output shows the stored bit")
 
     def capture(self, new, related_slew, lead=None, width=None):
