@@ -4,23 +4,28 @@ Benches
 The specification's rows on configuration behaviour and speed are measured by plain ngspice decks in
 ``benches/``. Each deck instantiates the library cells by name and is fed from ``{vdd}``. ``signoff run``
 supplies the models, the temperature and the extracted netlists of the cells, runs every deck at tt, ss and ff,
-and judges the figures that it prints against ``signoff/ixrow33.limits.toml``. ``signoff sim
-signoff/ixrow33.toml BENCH --corner tt`` runs one deck while designing.
+and judges the figures that it prints against the rows of ``signoff/ixrow33.limits.toml`` and, for the two
+constraint benches, of ``signoff/ixrow33.toml``. ``signoff sim signoff/ixrow33.toml BENCH --corner tt`` runs one
+deck while designing.
 
-=============  ======================  ========================================================================
-Bench          Figure                  Measurement
-=============  ======================  ========================================================================
-write          ``we_pulse_ns``         least WE high time, 50 % to 50 %, that writes a new level into CFGLAT
-retention      ``store_disturb_frac``  largest move of CFGLAT's ``store`` while WE is low, as a share of VDD
-reconfig       ``y_glitch_frac``       largest move of RMUX2's Y while an unchanged select is written again
-fo4            ``inv_x1_ps``           fanout-of-four delay of INV_X1, mean of rise and fall
-chain          ``hold_margin_ps``      clock-to-Q of one CFGDFF less the hold time of the next, second clock late
-fo4_x4         ``inv_x4_ps``           fanout-of-four delay of INV_X4 beside sg13g2_inv_4 at 1.2 V, no spec row
-rmux4_selects  ``select_error``        largest miss of RMUX4's Y, as a share of VDD, from the input that each
-                                       stored select picks, no spec row
-xsw2_modes     ``mode_error``          largest miss of XSW2's YA and YB, as a share of VDD, from straight with
-                                       the bit at 0 and crossed at 1, no spec row
-=============  ======================  ========================================================================
+=============  =======================  =======================================================================
+Bench          Figure                   Measurement
+=============  =======================  =======================================================================
+write          ``we_pulse_ns``          least WE high time, 50 % to 50 %, that writes a new level into CFGLAT
+retention      ``store_disturb_frac``   largest move of CFGLAT's ``store`` while WE is low, as a share of VDD
+reconfig       ``y_glitch_frac``        largest move of RMUX2's Y while an unchanged select is written again
+fo4            ``inv_x1_ps``            fanout-of-four delay of INV_X1, mean of rise and fall
+chain          ``hold_margin_ps``       clock-to-Q of one CFGDFF less the hold time of the next, second clock late
+fo4_x4         ``inv_x4_ps``            fanout-of-four delay of INV_X4 beside sg13g2_inv_4 at 1.2 V, no spec row
+rmux4_selects  ``select_error``         largest miss of RMUX4's Y, as a share of VDD, from the input that each
+                                        stored select picks, no spec row
+xsw2_modes     ``mode_error``           largest miss of XSW2's YA and YB, as a share of VDD, from straight with
+                                        the bit at 0 and crossed at 1, no spec row
+rmux4_setup    ``s1_setup_short_frac``  shortfall of the Liberty setup of a falling S1 into RMUX4 against the
+                                        least lead that stores it while Y rises, as a share of that lead
+cfgdff_hold    ``d_hold_short_ps``      shortfall of the Liberty hold of a falling D into CFGDFF against the
+                                        least delay that keeps the old bit after a 2 ns clock low time
+=============  =======================  =======================================================================
 
 Stimulus
 --------
@@ -73,11 +78,33 @@ xsw2_modes
    low and B high. The figure is the largest difference between an output and the input that the setting
    routes to it, divided by VDD.
 
+rmux4_setup
+   A0, A1 and S0 are high and A2 and A3 low, so the stored select moves from 3 to 1 and Y rises into 15 fF
+   when the new S1 is taken. WE is high from the start and S1 starts at 1, so the latch first holds 1. WE and
+   S1 then fall with 1.5 ns slews (20 to 80 %), with S1's 50 % point at a trial lead before WE's. The new bit
+   is kept when ``store1`` is high 5.9 ns after WE's 50 % point. Fourteen runs bisect the lead between 3 ns
+   and -1 ns (S1 falling 1 ns after WE). The first run at 3 ns must store and the second must not, or the deck
+   prints an error and the run is void. The least lead that stores is printed as ``s1_setup_ps``.
+   ``benches/table_shortfall.py`` then reads the corner's Liberty (exactly one
+   ``views/lib/ixrow33_CORNER_*.lib``) with the project's reader and prints the fall_constraint of the
+   setup_falling group of S1, related to WE, at 1.5 ns and 1.5 ns as ``s1_setup_table_ps``. The figure is the
+   need less the table, divided by the need. The script fails on any missing or unreadable file, figure,
+   cell, pin, table or index.
+
+cfgdff_hold
+   D is high from the start, and a first clock pulse from 0.5 to 1.5 ns stores 1. The clock is then low for
+   2 ns and rises for good, and D falls at a trial delay after the clock's rising 50 % point. Both edges have
+   0.05 ns slews, and Q carries 1 fF. The old bit is kept when ``slave`` is low at 7.9 ns and Q stays above
+   VDD/2 from 1.5 ns on. Thirteen runs bisect the delay between 0.5 ns and -0.5 ns, with bound runs as in
+   rmux4_setup, and the least delay that keeps the bit is printed as ``d_hold_ps``. The same script prints
+   the fall_constraint of the hold_rising group of D, related to CLK, at 0.05 ns and 0.05 ns as
+   ``d_hold_table_ps``. The figure is the need less the table, in ps.
+
 Second measurements
 -------------------
 
-``tests/test_benches.py`` runs the decks with ``signoff sim`` and compares each figure with a second way of
-getting it.
+``tests/test_benches.py`` and ``tests/test_constraint_benches.py`` run the decks with ``signoff sim`` and
+compare each figure with a second way of getting it.
 
 =============  ==================================================================================================
 Bench          Comparison
@@ -102,26 +129,56 @@ rmux4_selects  every read level against the truth table and against the same dec
                copies with one input stuck report that input's miss as the figure, in either order of the
                selects
 xsw2_modes     as rmux4_selects, for both settings of the bit
+rmux4_setup    the need at tt must exceed by more than 5 ps the need with A3 and S0 high and the other inputs
+               low, where Y falls; the table value that the script prints must equal the tt Liberty entry; a
+               copy whose S1 never moves must void the run
+cfgdff_hold    at tt and at ss the need after a 2 ns clock low time must exceed the need after 0.5 ns, and the
+               table value must equal the corner's Liberty entry; at tt both low times give -13.2 ps, so that
+               case stands in ``signoff/pending``; a copy whose D never moves must void the run
+post script    ``table_shortfall.py`` on small Liberty and ``run.log`` cases in ``tests/cases/benches/shortfall``
+               just past and just inside each row limit, with unequal indexes and with rise and fall tables, so
+               that a swap of axis or edge gives another figure; a missing or garbled Liberty or figure, a
+               missing corner file, two files of one corner, a missing cell, pin, timing group or index, and a
+               start outside the project's root must fail
 =============  ==================================================================================================
 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/ixrow33.toml`` on the tree of commit 5231285, on the
-extracted cells.
+The figures below are from ``signoff run signoff/ixrow33.toml --only spec`` on the tree of commit af6daec with
+the two constraint benches added, on the extracted cells.
 
-=================  ====================  ===========  ========  ==========
-Row                Figure                Limit        tt        ss
-=================  ====================  ===========  ========  ==========
-write_pulse        we_pulse_ns           at most 1.0  0.208 ns  0.320 ns
-store_disturb      store_disturb_frac    at most 0.1  0.0147    0.0166
-reconfig_glitch    y_glitch_frac         at most 0.1  0.0014    0.0020
-fo4_inv_x1         inv_x1_ps             at most 120  116.1 ps  not judged
-chain_hold         hold_margin_ps        at least 0   open      open
-=================  ====================  ===========  ========  ==========
+====================  ===================  ============  ========  ==========  ==========
+Row                   Figure               Limit         tt        ss          ff
+====================  ===================  ============  ========  ==========  ==========
+write_pulse           we_pulse_ns          at most 1.0   0.209 ns  0.321 ns    0.146 ns
+store_disturb         store_disturb_frac   at most 0.1   0.0153    0.0172      0.0129
+reconfig_glitch       y_glitch_frac        at most 0.1   0.0014    0.0020      0.0009
+fo4_inv_x1            inv_x1_ps            at most 120   117.5 ps  not judged  not judged
+chain_hold            hold_margin_ps       at least 0    210.1 ps  380.7 ps    116.3 ps
+rmux4_s1_setup        s1_setup_short_frac  at most 0.05  0.0997    0.0866      0.1012
+cfgdff_hold           d_hold_short_ps      at most 2     -1.62 ps  3.04 ps     -1.21 ps
+====================  ===================  ============  ========  ==========  ==========
 
 fo4_inv_x1 is judged at tt only, because its bound is twice sg13g2_inv_1's fanout-of-four delay at the kit's
-typical corner. chain_hold waits for CFGDFF and stands in ``signoff/pending``.
+typical corner. The two constraint rows hold the Liberty to within 5 % of the bench's need or 2 ps, whichever
+is looser at that point. rmux4_s1_setup fails at every corner and cfgdff_hold at ss, and both stand in
+``signoff/pending``. The needs and table entries of the same run are given below.
+
+====================  ====================  ==========  ==========  ==========
+Row                   Value                 tt          ss          ff
+====================  ====================  ==========  ==========  ==========
+rmux4_s1_setup        need (s1_setup_ps)    268.6 ps    369.1 ps    222.7 ps
+                      table                 241.8 ps    337.2 ps    200.1 ps
+cfgdff_hold           need (d_hold_ps)      -13.2 ps    -30.8 ps    -1.5 ps
+                      table                 -11.6 ps    -33.8 ps    -0.3 ps
+====================  ====================  ==========  ==========  ==========
+
+The characteriser observes RMUX4's Y with A3 and S0 high and the other inputs low, where Y falls as the new S1
+is taken, and a copy of the bench in that state gives 240.2 ps at tt (``signoff sim``). The characteriser's
+CFGDFF clock is low for about 0.5 ns before the edge, and a copy of the bench with a 0.5 ns low time gives
+-33.7 ps at ss. Both agree with their tables within 2 ps, so the shortfalls come from the side state and the
+low time.
 
 Fanout-of-four attempts
 -----------------------

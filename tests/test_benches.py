@@ -17,12 +17,12 @@ KIT_TYPICAL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / 
 LIMIT = 0.1
 
 
-def simulate(bench, config=CONFIG, schematic=False):
-    """Figures that `signoff sim` prints for one bench at tt."""
-    command = ["signoff", "sim", str(config), bench, "--corner", "tt"] + (["--schematic"] if schematic else [])
+def simulate(bench, config=CONFIG, schematic=False, corner="tt"):
+    """Figures that `signoff sim` prints for one bench at one corner."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner] + (["--schematic"] if schematic else [])
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    line = next((line for line in text.splitlines() if line.startswith(f"{bench} tt: ")), None)
+    line = next((line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")), None)
     assert line is not None, text
     if "ngspice" in line.split(":", 1)[1][:10]:
         return None, line

@@ -89,7 +89,7 @@ that are not built yet are listed in signoff/pending.
 | views/ | generated SPICE, LEF, Liberty and Verilog, committed |
 | decks/ | row.drc, row.lvs, qa.py and the Ruby table reader rules.rb (doc/decks.rst) |
 | reports/ | generated deck reports on ixrow33 and on sg13g2_stdcell, and the leakage report |
-| benches/ | ngspice benches of the specification's rows, which `signoff run` runs at every corner |
+| benches/ | ngspice benches of the specification's rows, which `signoff run` runs at every corner, and the script that sets two of them against the Liberty tables |
 | tile/ | the tile netlist and its generator, its testbench, and the flow configuration |
 | signoff/ | the signoff configuration, its locked limits and the open items |
 | tests/ | pytest tests, tests/cases (own inputs) |
