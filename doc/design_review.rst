@@ -27,8 +27,8 @@ First review
        below itself across both rails (TAP over a flipped TAP among them), and FILL2 beside every other cell.
    * - R2
      - ff was declared without a Liberty file, so every cell failed there and fast-corner hold was never taken.
-     - Only corners with a Liberty file are declared: tt and ss in the locked limits, then ff in
-       ``signoff/ixrow33.toml`` with ``views/lib/ixrow33_ff_3p60V_m40C.lib``.
+     - Only corners with a Liberty file are declared: tt and ss, then ff with
+       ``views/lib/ixrow33_ff_3p60V_m40C.lib``, all three in the locked limits.
      - signoff's liberty, arcs, logic and spec checks at all three corners; ``make sta`` times the tile's hold at
        ff, where it is shortest (``tile/README.md``).
    * - R3

@@ -556,9 +556,9 @@ def test_unknown_device_model(tmp_path, model):
 
 
 def test_corner_not_in_limits(tmp_path):
-    done = characterise(tmp_path / "out", "INV_X1", corner="ff")
+    done = characterise(tmp_path / "out", "INV_X1", corner="fs")
     assert done.returncode == 1
-    assert "no corner ff" in done.stderr
+    assert "no corner fs" in done.stderr
     assert no_json(tmp_path / "out", "INV_X1")
 
 
@@ -569,8 +569,13 @@ def test_corners_follow_the_include():
     assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in corners] == [
         ("tt", "tt", 3.3, 25.0), ("ss", "ss", 3.0, 125.0), ("ff", "ff", 3.6, -40.0)]
     assert [corner.name for corner in read_corners(CONFIG, ["ff", "tt"], ROOT)] == ["ff", "tt"]
-    with pytest.raises(CharacteriseError, match="no corner ff"):
-        read_corners(LIMITS, ["ff"], ROOT)
+    with pytest.raises(CharacteriseError, match="no corner fs"):
+        read_corners(CONFIG, ["tt", "fs"], ROOT)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
 
 
 def test_corners_refuse_a_broken_include(tmp_path):
@@ -583,9 +588,11 @@ def test_corners_refuse_a_broken_include(tmp_path):
     with pytest.raises(FileNotFoundError, match="absent.limits.toml"):
         read_corners(absent, ["tt"], ROOT)
 
-    # ff renamed ss, so that both files declare ss
-    twice = tmp_path / "twice.toml"
-    twice.write_text(text.replace('name = "ff"', 'name = "ss"'))
+    # a corner of the configuration's own beside those of the limits
+    hot = '\n[[corner]]\nname = "hot"\nprocess = "tt"\nvdd = 3.3\ntemp = 125\n'
+    assert read_corners(write(tmp_path / "hot.toml", text + hot), ["hot"], ROOT)[0].temp == 125.0
+
+    twice = write(tmp_path / "twice.toml", text + hot.replace('"hot"', '"ss"'))
     with pytest.raises(CharacteriseError, match="corner ss given twice"):
         read_corners(twice, ["ss"], ROOT)
 
@@ -594,15 +601,13 @@ def test_corners_refuse_a_broken_include(tmp_path):
     with pytest.raises(CharacteriseError, match="included twice"):
         read_corners(loop, ["tt"], ROOT)
 
-    garbled = tmp_path / "garbled.toml"
-    garbled.write_text(text.replace('vdd = 3.6', 'vdd = 3.6.0'))
+    garbled = write(tmp_path / "garbled.toml", text + hot.replace("vdd = 3.3", "vdd = 3.3.0"))
     with pytest.raises(ValueError):
-        read_corners(garbled, ["ff"], ROOT)
+        read_corners(garbled, ["hot"], ROOT)
 
-    no_temp = tmp_path / "no_temp.toml"
-    no_temp.write_text(text.replace('temp = -40\n', ''))
+    no_temp = write(tmp_path / "no_temp.toml", text + hot.replace("temp = 125\n", ""))
     with pytest.raises(CharacteriseError, match="a corner has no temp"):
-        read_corners(no_temp, ["ff"], ROOT)
+        read_corners(no_temp, ["hot"], ROOT)
 
     done = characterise(tmp_path / "out", "INV_X1", corner="ff", limits=absent)
     assert done.returncode == 1 and "absent.limits.toml" in done.stderr
