@@ -145,8 +145,8 @@ post script    ``table_shortfall.py`` on small Liberty and ``run.log`` cases in 
 Figures
 -------
 
-The figures below are from ``signoff run signoff/ixrow33.toml --only spec`` on the tree of commit af6daec with
-the two constraint benches added, on the extracted cells.
+The figures below are from ``make signoff`` on the tree of the commit that takes constraint tables over side
+states and clock rests (issue 29), on the extracted cells.
 
 ====================  ===================  ============  ========  ==========  ==========
 Row                   Figure               Limit         tt        ss          ff
@@ -156,29 +156,22 @@ store_disturb         store_disturb_frac   at most 0.1   0.0153    0.0172      0
 reconfig_glitch       y_glitch_frac        at most 0.1   0.0014    0.0020      0.0009
 fo4_inv_x1            inv_x1_ps            at most 120   117.5 ps  not judged  not judged
 chain_hold            hold_margin_ps       at least 0    210.1 ps  380.7 ps    116.3 ps
-rmux4_s1_setup        s1_setup_short_frac  at most 0.05  0.0997    0.0866      0.1012
-cfgdff_hold           d_hold_short_ps      at most 2     -1.62 ps  3.04 ps     -1.21 ps
+rmux4_s1_setup        s1_setup_short_frac  at most 0.05  -0.0095   -0.0107     -0.0232
+cfgdff_hold           d_hold_short_ps      at most 2     -1.62 ps  -0.30 ps    -1.21 ps
 ====================  ===================  ============  ========  ==========  ==========
 
 fo4_inv_x1 is judged at tt only, because its bound is twice sg13g2_inv_1's fanout-of-four delay at the kit's
 typical corner. The two constraint rows hold the Liberty to within 5 % of the bench's need or 2 ps, whichever
-is looser at that point. rmux4_s1_setup fails at every corner and cfgdff_hold at ss, and both stand in
-``signoff/pending``. The needs and table entries of the same run are given below.
+is looser at that point. The needs and table entries of the same run are given below.
 
 ====================  ====================  ==========  ==========  ==========
 Row                   Value                 tt          ss          ff
 ====================  ====================  ==========  ==========  ==========
 rmux4_s1_setup        need (s1_setup_ps)    268.6 ps    369.1 ps    222.7 ps
-                      table                 241.8 ps    337.2 ps    200.1 ps
+                      table                 271.1 ps    373.1 ps    227.8 ps
 cfgdff_hold           need (d_hold_ps)      -13.2 ps    -30.8 ps    -1.5 ps
-                      table                 -11.6 ps    -33.8 ps    -0.3 ps
+                      table                 -11.6 ps    -30.5 ps    -0.3 ps
 ====================  ====================  ==========  ==========  ==========
-
-The characteriser observes RMUX4's Y with A3 and S0 high and the other inputs low, where Y falls as the new S1
-is taken, and a copy of the bench in that state gives 240.2 ps at tt (``signoff sim``). The characteriser's
-CFGDFF clock is low for about 0.5 ns before the edge, and a copy of the bench with a 0.5 ns low time gives
--33.7 ps at ss. Both agree with their tables within 2 ps, so the shortfalls come from the side state and the
-low time.
 
 Fanout-of-four attempts
 -----------------------

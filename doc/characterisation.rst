@@ -55,15 +55,18 @@ for a rising output, less the load's C VDD\ :sup:`2`. Input energy is taken in t
 moves and no output or storage node does (CFGLAT's D while WE is low, WE pulsed with D equal to the stored
 bit, RMUX2's A0 while the stored select is 1), and each input keeps the state with the largest rise plus fall
 energy. INV_X1 and BUF_X2 have no such state, so their whole energy is in the output arcs. Input capacitance
-is the charge that the input's driver delivers over its ramp, divided by VDD, and each pin keeps the largest
-over its runs and edges.
+is the charge that the input's driver delivers over its ramp, divided by VDD. It is noted only in runs with a
+0.25 ns input slew and 1 fF on the outputs: the grid runs of each arc's slowest states at that point, the same
+runs of the enable and clock arcs (whose closing edge has a 0.1 ns slew), and the runs of every input-energy
+state. Each pin keeps the largest of those runs and edges, and a slower ramp or a state outside them can draw
+more.
 
 RMUX4 and XSW2 hold their selects in latches that share WE. The Liberty gives each stored bit a latch group of
 its own (IQ0 and IQ1 in RMUX4, IQ in XSW2, each with its complement), with WE as enable and the select as
 data_in, and each select carries its own setup and hold against the falling WE. Each select's arc to each
 output carries ``when : "WE"``. A data arc is run only in the states in which the output differs between the
-two levels of the related pin, which leaves RMUX4 with 918 transient runs a corner where one run for every
-state would take about 1,400.
+two levels of the related pin, which leaves RMUX4 with 994 transient runs a corner where one run for every
+state would take about 1,480.
 
 Limits
 ------
@@ -82,22 +85,49 @@ Figure             Definition
 =================  =============================================================================================
 setup              least lead of the data 50 % point before the enable's falling 50 % point at which the latch
                    keeps the new bit
-hold               least delay of the data edge after the enable's falling 50 % point at which neither the stored
-                   bit nor the observed output moves by half its swing
+hold               least delay of the data edge after the enable's falling 50 % point at which the stored bit is
+                   kept and the observed output moves by less than half its swing; the storage node can pass
+                   mid-rail and recover
 pulse width        least enable high pulse, 50 % to 50 %, that stores a new bit, the larger of writing 1 and 0
 =================  =============================================================================================
 
-CFGDFF takes the same definitions against the rising edge of CLK (setup_rising and hold_rising), with the
-bit judged on ``slave`` and on Q. Its CLK high and low widths are the least pulses, 50 % to 50 %, after which
-a new bit is stored, the larger of writing 1 and 0. Its clock-to-Q arc is a rising-edge arc from CLK, whose
-energy window ends before the clock falls.
+A select's storage node drives the gates of the mux's clocked inverters, so its load and the coupling from the
+mux nodes depend on the data inputs. Where the output rises as a select falls, the node moves later and needs
+more lead. Setup and hold of a select are therefore each the worst over two side states, one in which the
+observed output follows the written bit and one in which it takes the complement. Each state sets the data
+inputs so that the bit moves the output the same way under the most levels of the other stored bits, because
+every mux node that the storage node steers then switches with it.
 
-Each point is found in at most six runs, which halve a bracket around a first guess. The first point of a
-row starts from the time the storage node takes to move, corrected by how far that guess missed in the row
-before, and later points extrapolate from the two before. A point stops once its bracket is 1 ps wide. A
-secant step on the storage node's swing was tried and gave no better resolution, because the node crosses
-VDD/2 10 to 40 ps before the bit is kept. The output is observed under side inputs that make it show the
-stored bit (RMUX2 with A0 = 0 and A1 = 1).
+=====  ======  ========================================  ========================================
+Cell   Select  Output follows the bit                    Output takes the complement
+=====  ======  ========================================  ========================================
+RMUX2  S       A0 = 0, A1 = 1                            A0 = 1, A1 = 0
+RMUX4  S0      A0 = A2 = 0, A1 = A3 = 1, S1 = 0          A0 = A2 = 1, A1 = A3 = 0, S1 = 0
+RMUX4  S1      A0 = A1 = 0, A2 = A3 = 1, S0 = 0          A0 = A1 = 1, A2 = A3 = 0, S0 = 0
+XSW2   S       A = 0, B = 1, observed on YA              A = 1, B = 0, observed on YA
+=====  ======  ========================================  ========================================
+
+CFGDFF takes the same definitions against the rising edge of CLK (setup_rising and hold_rising), with the
+bit judged on ``slave`` and on Q. A first clock pulse stores the old bit. For setup, the clock falls 0.5 ns
+after it rose and rises again as soon as the data ramp allows. The hold of a flip-flop depends on how long the
+clock has been low before the edge. A falling D needs the longest hold once the master has settled, and a
+rising D after a short rest with a fast clock. For hold, the clock therefore rises again, stays high while the
+data may move, falls with a 0.1 ns slew and rests at the rail before the deciding edge, and the hold is the
+worse of rests of 0.4 ns and 1.5 ns. Each of these low times, 50 % to 50 %, is longer than the least CLK low
+pulse of the Liberty at the same clock slew. The CLK high and low widths are the least pulses, 50 % to 50 %,
+after which a new bit is stored, the larger of writing 1 and 0. The clock-to-Q arc is a rising-edge arc from
+CLK, whose energy window ends before the clock falls.
+
+Each point is searched in at most six runs under the first condition of a list, which halve a bracket around
+a first guess, and is then run once under each other condition at the passing end. A condition that fails
+there goes to the front of the list and is searched alone from that end, for at most six more runs. Setup
+lists first the side state whose storage node moves last at a lead of 3 ns, and hold the other, because a
+node that moves late also resists a late data edge. Each list keeps the order that the searches leave for the
+later points of the table. The first point of a row starts from the time the storage node takes to move,
+corrected by how far that guess missed in the row before, and later points extrapolate from the two before. A
+search stops once its bracket is 1 ps wide. A secant step on the storage node's swing was tried and gave no
+better resolution, because the node crosses VDD/2 10 to 40 ps before the bit is kept. Pulse widths are taken
+in one side state that shows the stored bit (RMUX2 with A0 = 0 and A1 = 1).
 
 Leakage
 -------
@@ -109,10 +139,10 @@ while it is high). Without the inverter outputs, Newton can settle at the metast
 inverter (RMUX4 at ff, with 0.29 mA from VDD). KLU solves first, and the default solver is the second try,
 because at ff the default solver falls back to a transient or moves a store in most states of the latch cells
 and takes ten times longer. The VDD and VSS currents must agree within 5 %, and an operating point that
-ngspice found only by its transient fallback, or one with a store at the other level, fails. Both currents below 1e-16 A are
-rounding at the rails, which reaches 4e-17 A whatever the tolerances, and are written as the upper bound
-1e-16 A times VDD, never as zero. TIEHI and TIELO have no biased junction or channel, so their one state is
-such a bound (3.3e-4 pW at tt). Stored levels that no pin shows share one condition, at their mean.
+ngspice found only by its transient fallback, or one with a store at the other level, fails. Both currents
+below 1e-16 A are rounding at the rails, which reaches 4e-17 A whatever the tolerances, and are written as the
+upper bound 1e-16 A times VDD, never as zero. TIEHI and TIELO have no biased junction or channel, so their one
+state is such a bound (3.3e-4 pW at tt). Stored levels that no pin shows share one condition, at their mean.
 
 The configured gmin does not reach the kit's PSP transistors, which ngspice loads through OSDI. INV_X1 draws
 1.58016e-13 A (A = 0) and 2.42490e-13 A (A = 1) at tt at both 1e-12 S and 1e-15 S, from
@@ -130,9 +160,9 @@ both for each cell and fails a corner whose transient runs exceed the budget on 
 Figures
 -------
 
-The figures below are from ``make characterise`` on eight cores, in the tree that became the commit of issue
-13 (RMUX4, XSW2 and the full tile). Leakage is in pW, per state, at 3.3 V and 25 C (tt), 3.0 V and 125 C (ss)
-and 3.6 V and -40 C (ff).
+The figures below are from ``make characterise`` with eight workers, in the tree that became the commit of
+issue 29 (setup and hold over side states and clock rests). Leakage is in pW, per state, at 3.3 V and 25 C
+(tt), 3.0 V and 125 C (ss) and 3.6 V and -40 C (ff).
 
 ==========  =====================  ==========  =============  ===========  ==============
 Cell        Transient runs         Operating   Leakage tt     Leakage ss   Leakage ff
@@ -144,17 +174,17 @@ TIELO       0                      1           below 3.3e-4   below 3e-4   below
 BUF_X2      26, 26, 26             2           1.79, 1.47     209, 144     5.94, 3.02
 INV_X4      26, 26, 26             2           2.05, 3.20     134, 424     0.17, 14.0
 CFGLAT      316, 316, 316          6           1.30 to 1.76   166 to 222   2.24 to 5.94
-RMUX2       436, 436, 436          24          1.70 to 2.39   184 to 372   4.02 to 6.36
-CFGDFF      328, 328, 328          8           2.64 to 3.02   315 to 407   6.22 to 8.18
-RMUX4       918, 918, 918          320         2.90 to 5.18   304 to 796   6.08 to 16.6
-XSW2        667, 692, 642          24          2.43 to 3.32   268 to 483   6.02 to 8.54
-corner      2743, 2768, 2718       390
+RMUX2       474, 474, 474          24          1.70 to 2.39   184 to 372   4.02 to 6.36
+CFGDFF      352, 351, 351          8           2.64 to 3.02   315 to 407   6.22 to 8.18
+RMUX4       994, 994, 994          320         2.90 to 5.18   304 to 796   6.08 to 16.6
+XSW2        705, 730, 680          24          2.43 to 3.32   268 to 483   6.02 to 8.54
+corner      2919, 2943, 2893       390
             of 3,000
 ==========  =====================  ==========  =============  ===========  ==============
 
 RMUX2 has 24 states in 20 conditions, since the stored select cannot be seen while WE is low and A0 equals A1.
-RMUX4 has 320 states in 184 conditions for the same reason. XSW2's counts differ by corner because its
-constraint searches take a different number of halvings. The time that characterisation and the whole CI take
+RMUX4 has 320 states in 184 conditions for the same reason. The counts of XSW2 and CFGDFF differ by corner
+because their constraint searches take different numbers of runs. The time that characterisation and the whole CI take
 is given under CI time below.
 
 CI time
@@ -188,7 +218,8 @@ Second measurements
 -------------------
 
 ``tests/test_characterise.py``, ``tests/test_constraints.py`` and ``tests/test_leakage.py`` compare each kind
-of figure at one point with a hand-written deck in ``tests/cases/char_decks`` or a hand calculation.
+of figure at one point with a hand-written deck in ``tests/cases/char_decks`` or a hand calculation, and two
+benches of signoff's spec check do the same for the constraints of RMUX4 and CFGDFF.
 
 =====================  ============================================================================================
 Figure                 Comparison
@@ -198,7 +229,9 @@ output energy          INV_X1's rise and fall energy against the supply charge o
 input energy           CFGLAT's D at 0.25 ns against ``cfglat_input_energy.spice``, within 3 %
 pin capacitance        INV_X1's A against a hand calculation from the gate area and the oxide thickness
 setup and hold         CFGLAT for a rising and a falling D at D slews of 0.05 and 1.5 ns against
-                       ``cfglat_setup_hold.spice``; the other edge's and the other slew's values must fall outside
+                       ``cfglat_setup_hold.spice``; the other edge's and the other slew's values must fall outside;
+                       RMUX4's falling S1 at 1.5 ns slews and CFGDFF's falling D after a 2 ns clock low time against
+                       the spec rows ``rmux4_s1_setup`` and ``cfgdff_hold`` (``doc/benches.rst``)
 pulse width            CFGLAT stores at the table's width and at neither level at half of it (``cfglat_width.spice``)
 leakage                INV_X1 in both states against ``inv_leakage_states.spice``; TIEHI's device currents from
                        ``tiehi_leakage.spice`` all below the written bound

@@ -145,7 +145,7 @@ Review of the central cells
        counted apart, and the budget is 3,000 transient runs a corner.
      - The characteriser prints each cell's transient and operating-point counts and fails a corner past the
        budget; ``tests/test_characterise.py`` holds each characterised cell's count at tt exactly, RMUX4 with
-       918 and XSW2 with 667 (``doc/characterisation.rst``).
+       994 and XSW2 with 705 (``doc/characterisation.rst``).
    * - T2
      - An inverter whose gate net is driven by nothing leaks 2.38e-13 A at every gmin from 1e-15 to 1e-6 S and
        reads a clean 3.3 V, so the gmin pair cannot see a node held only by gmin. gmin does not reach the PSP
@@ -197,6 +197,11 @@ Review of the central cells
      - signoff's spec and goals checks in every CI run, and ``tests/test_benches.py`` against the Liberty
        tables and disturbed copies of the decks (``doc/benches.rst``). Every cell's area goal is measured
        on its drawn layout.
+   * - T8
+     - A falling select's setup was up to 13 % short where Y rises, and CFGDFF's hold 3.8 ps short after a long
+       clock low.
+     - The worst over two side states, and three clock rests for CFGDFF.
+     - spec rows ``rmux4_s1_setup``, ``cfgdff_hold``
 
 Planted faults
 --------------

@@ -13,6 +13,7 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import NamedTuple
 
 from ixrowdecks.gates import GateError, check_extracted
 from ixrowdecks.spice import Spice, SpiceError, crossing, integral, last_crossing, value_at
@@ -32,6 +33,9 @@ SETTLE_NS = 6.0
 # a flip-flop's first clock pulse, which stores the old bit, rises through 50 % here and falls 0.5 ns later
 PRESET_NS = 0.2
 STEP_NS = 0.005
+# a flip-flop's hold is the worst over these rests of the clock at the rail before the deciding edge, since a falling
+# D needs the longest hold once the master has settled and a rising D after a short rest with a fast clock
+CLOCK_REST_NS = (1.5, 0.4)
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol={abstol:.3g}"
 
 # an output or storage node that moves by more than this share of VDD is not quiet
@@ -389,6 +393,36 @@ def write_states(spec, output, pins):
     return list(found.values())
 
 
+def follows(function, point, state):
+    """1 where the function follows the stored bit at point, -1 where it takes its complement, else 0."""
+    return int(evaluate(function, dict(point, **{state: 1}))) - int(evaluate(function, dict(point, **{state: 0})))
+
+
+def window_states(spec, group, pins):
+    """Side inputs for the write window of group, on the first output that shows its bit: one state in which the
+    output follows the bit and one in which it takes the complement, where the output has both. Each sets the
+    data inputs so that the bit moves the output the same way under the most levels of the other stored bits,
+    because every mux node that the storage node steers then switches with it and loads it most."""
+    latches = storage_groups(spec) if spec["kind"] == "latch" else []
+    others = [pin for pin in pins if pin not in (group["enable"], group["data"])]
+    rest = [other["state"] for other in latches if other["state"] != group["state"]]
+    for output, function in spec["outputs"].items():
+        chosen = {}
+        for combo in itertools.product((0, 1), repeat=len(others)):
+            values = dict(zip(others, combo))
+            stored = {other["state"]: values[other["data"]] for other in latches if other["state"] in rest}
+            sense = follows(function, dict(values, **stored), group["state"])
+            if not sense:
+                continue
+            count = sum(follows(function, dict(values, **dict(zip(rest, bits))), group["state"]) == sense
+                        for bits in itertools.product((0, 1), repeat=len(rest)))
+            if sense not in chosen or count > chosen[sense][0]:
+                chosen[sense] = (count, values)
+        if chosen:
+            return [Observer(output, values, sense < 0) for sense, (_, values) in sorted(chosen.items(), reverse=True)]
+    raise CharacteriseError(f"no output shows {group['state']}")
+
+
 def leakage_states(spec):
     """Every input vector with the stored levels it can hold: all of them while the latches are closed or for a
     flip-flop, the loaded ones while the latches are open."""
@@ -453,6 +487,15 @@ def slowest_states(runs):
     for (key, _), (_, state) in slowest.items():
         worst.setdefault(key, []).append(state)
     return worst
+
+
+class Observer(NamedTuple):
+    """An output that shows a stored bit, the side inputs, the output for a stored 0 and, for a flip-flop's hold,
+    how long the clock rests low before the deciding edge."""
+    output: str
+    values: dict
+    low: bool
+    clock_rest: float | None = None
 
 
 @dataclass
@@ -708,22 +751,22 @@ class Characteriser:
                                         if other is not group})
                 low = evaluate(function, dict(point, **{group["state"]: 0}))
                 if low != evaluate(function, dict(point, **{group["state"]: 1})):
-                    return output, values, low
+                    return Observer(output, values, low)
         raise CharacteriseError(f"{self.job.cell}: no output shows {group['state']}")
 
-    def capture(self, group, new, related_slew, constrained_slew, lead=None, width=None, low=False):
-        """One write of `new` over a stored `1 - new`.
+    def capture(self, group, new, related_slew, constrained_slew, lead=None, width=None, low=False, seen=None):
+        """One write of `new` over a stored `1 - new`, watched under `seen` (by default the first observer).
 
         lead: the select of group reaches 50 % that long before the enable's falling 50 % point.
         width: the enable is high for that long (50 % to 50 %), every select already at `new`; the write holds
         only if every latch keeps it, and moved is the latest of the nodes.
         """
+        seen = seen or self.observer(group)
         if self.flop:
-            return self.clock_capture(new, related_slew, constrained_slew, lead, width, low)
-        output, values, low = self.observer(group)
+            return self.clock_capture(new, related_slew, constrained_slew, lead, width, low, seen)
         old = 1 - new
         close = 1.0 + abs(lead if width is None else width) + ramp(related_slew) + ramp(constrained_slew)
-        waves = {pin: Wave(self.level(level)) for pin, level in values.items()}
+        waves = {pin: Wave(self.level(level)) for pin, level in seen.values.items()}
         if width is None:
             data_mid = close - lead
             written = [group]
@@ -753,30 +796,39 @@ class Characteriser:
         moved = None if None in crossings else max(crossings)
 
         start = launch - ramp(constrained_slew)
-        old_output = self.level(low if old == 0 else not low)
-        swing = max((abs(level - old_output) for time, level in zip(times, trace[output]) if time >= start),
+        old_output = self.level(seen.low if old == 0 else not seen.low)
+        swing = max((abs(level - old_output) for time, level in zip(times, trace[seen.output]) if time >= start),
                     default=0.0)
         return Capture(stored, swing, moved)
 
-    def clock_capture(self, new, related_slew, constrained_slew, lead, width, low):
+    def clock_capture(self, new, related_slew, constrained_slew, lead, width, low, seen):
         """One capture of `new` over a stored `1 - new`, which a first clock pulse puts in.
 
-        lead: data reaches 50 % that long before the clock's rising 50 % point.
+        lead: data reaches 50 % that long before the clock's rising 50 % point, which comes as soon as the data's
+        ramp allows. With seen.clock_rest the clock rises again first, holds while the data may move, and falls
+        to rest that long at the rail before the edge.
         width: a high clock pulse of that width, 50 % to 50 %, with data at `new` before it; with low, a low
         pulse, with data moved to `new` while the clock was high.
         moved: the master's crossing after the data edge or the falling clock, the slave's after the rising clock.
         """
         clock, data, state = self.flop["enable"], self.flop["data"], self.flop["state"]
-        output, values, shown_low = self.observer(self.flop)
         old = 1 - new
-        waves = {pin: Wave(self.level(level)) for pin, level in values.items()}
+        waves = {pin: Wave(self.level(level)) for pin, level in seen.values.items()}
         waves[clock] = Wave(0.0).pulse(PRESET_NS, PRESET_NS + 0.5, SLEWS[1], self.vdd)
         waves[data] = Wave(self.level(old))
         start = PRESET_NS + 0.8
-        if width is None:
+        if width is None and seen.clock_rest is None:
             edge = start + abs(lead) + ramp(related_slew) + ramp(constrained_slew)
             launch = edge - lead
             waves[clock].to(edge - ramp(related_slew) / 2, self.vdd, related_slew)
+            waves[data].to(launch - ramp(constrained_slew) / 2, self.level(new), constrained_slew)
+            watched, stop = self.flop["master"], edge + SETTLE_NS
+        elif width is None:
+            fall = start + 0.5 + abs(lead) + ramp(constrained_slew)
+            edge = fall + ramp(SLEWS[1]) / 2 + seen.clock_rest + ramp(related_slew) / 2
+            launch = edge - lead
+            waves[clock].to(start, self.vdd, SLEWS[1]).to(fall - ramp(SLEWS[1]) / 2, 0.0, SLEWS[1]) \
+                .to(edge - ramp(related_slew) / 2, self.vdd, related_slew)
             waves[data].to(launch - ramp(constrained_slew) / 2, self.level(new), constrained_slew)
             watched, stop = self.flop["master"], edge + SETTLE_NS
         elif not low:
@@ -795,8 +847,8 @@ class Characteriser:
         times, node = trace["time"], trace[self.flop["node"]]
         high = evaluate(self.flop["node_level"], {state: new})
         stored = (value_at(times, node, times[-1]) > self.vdd / 2) == high
-        old_output = self.level(shown_low if old == 0 else not shown_low)
-        swing = max((abs(level - old_output) for time, level in zip(times, trace[output])
+        old_output = self.level(seen.low if old == 0 else not seen.low)
+        swing = max((abs(level - old_output) for time, level in zip(times, trace[seen.output])
                      if time >= launch - ramp(constrained_slew)), default=0.0)
         rising = high if watched == self.flop["node"] else evaluate(self.flop["master_level"], {data: new})
         try:
@@ -805,11 +857,12 @@ class Characteriser:
             moved = None
         return Capture(stored, swing, moved)
 
-    def search(self, experiment, guess, step, spent=0):
+    def search(self, experiment, guess, step, spent=0, fails=()):
         """Least argument at which the experiment holds and the greatest at which it fails, in SEARCH_RUNS
-        runs less those already spent on the point. The experiment holds above the boundary."""
-        passes, fails = [], []
-        argument = guess
+        runs less those already spent on the point, from a guess or from arguments known to fail. The
+        experiment holds above the boundary."""
+        passes, fails = [], list(fails)
+        argument = next_argument(passes, fails, step) if guess is None else guess
         for _ in range(SEARCH_RUNS - spent):
             (passes if experiment(argument) else fails).append(argument)
             if passes and fails and min(passes) - max(fails) <= RESOLUTION_NS:
@@ -821,8 +874,24 @@ class Characteriser:
             raise CharacteriseError(f"{self.job.cell}: the boundary is not bracketed in {SEARCH_RUNS} runs")
         return min(passes), max(fails)
 
+    def worst(self, experiment, conditions, guess, step, spent=0):
+        """The search under every condition at once. The first condition is searched, and each other is run once
+        at the passing end. One that fails there goes to the front of the list, so that later points search it
+        first, and is searched alone from that end, above which every condition before it holds."""
+        first = conditions[0]
+        passing, failing = self.search(lambda argument: experiment(argument, first), guess, step, spent)
+        for condition in conditions[1:]:
+            if experiment(passing, condition):
+                continue
+            conditions.remove(condition)
+            conditions.insert(0, condition)
+            passing, failing = self.search(lambda argument: experiment(argument, condition), None, step,
+                                           fails=[passing])
+        return passing, failing
+
     def window(self, group, new):
-        """Setup and hold of one select (or a flip-flop's data) for one new level, over both slews.
+        """Setup and hold of one select (or a flip-flop's data) for one new level, over both slews, each the
+        worst over the observed side states and, for a flip-flop's hold, over the clock's low times.
 
         Setup: the least lead that stores the new bit. Hold: the least delay after the enable closes (or the clock
         rises) at which a data edge leaves both the stored bit and the output alone."""
@@ -830,34 +899,48 @@ class Characteriser:
         # a flip-flop's master need only pass its trip point before the clock's own inverters shut its input,
         # so its rows start from half the master's move time
         share = 0.5 if self.flop else 1.0
+        states = window_states(self.spec, group, self.bench.inputs)
+        setups = holds = None
         size = len(CONSTRAINT_SLEWS)
         found_tables = {key: [[None] * size for _ in CONSTRAINT_SLEWS]
                         for key in ("setup", "hold", "setup_span", "hold_span")}
         offset = 0.0
         for j, constrained in enumerate(CONSTRAINT_SLEWS):
-            far = self.capture(group, new, CONSTRAINT_SLEWS[0], constrained, lead=FAR_NS)
-            if not far.stored or far.moved is None:
-                raise CharacteriseError(f"{self.job.cell}: a lead of {FAR_NS} ns does not store {new} in "
-                                        f"{group['state']}")
+            moves = []
+            for state in states if setups is None else setups[:1]:
+                far = self.capture(group, new, CONSTRAINT_SLEWS[0], constrained, lead=FAR_NS, seen=state)
+                if not far.stored or far.moved is None:
+                    raise CharacteriseError(f"{self.job.cell}: a lead of {FAR_NS} ns does not store {new} in "
+                                            f"{group['state']}")
+                moves.append((far.moved, state))
+
+            # setup searches first the state whose storage node moves last, and hold the other, because the node
+            # that moves late also resists a late data edge; the searches reorder both lists as they go
+            if setups is None:
+                moves.sort(key=lambda pair: -pair[0])
+                setups = [state for _, state in moves]
+                holds = [state._replace(clock_rest=rest) for state in reversed(setups) for rest in CLOCK_REST_NS] \
+                    if self.flop else setups[::-1]
+            moved = moves[0][0]
             found = []
             for i, related in enumerate(CONSTRAINT_SLEWS):
-                def stores(lead, related=related, constrained=constrained):
-                    return self.capture(group, new, related, constrained, lead=lead).stored
+                def stores(lead, state, related=related, constrained=constrained):
+                    return self.capture(group, new, related, constrained, lead=lead, seen=state).stored
 
-                def keeps(delay, related=related, constrained=constrained):
-                    run = self.capture(group, new, related, constrained, lead=-delay)
+                def keeps(delay, state, related=related, constrained=constrained):
+                    run = self.capture(group, new, related, constrained, lead=-delay, seen=state)
                     return not run.stored and run.swing < half
 
                 # a row starts from the node's move time, corrected by what that guess missed in the row before
                 step = constraint_step(related, constrained)
-                guess = extrapolate(found, ramp(related)) if found else far.moved * share + offset
-                passing, failing = self.search(stores, guess, step, spent=1 if i == 0 else 0)
+                guess = extrapolate(found, ramp(related)) if found else moved * share + offset
+                passing, failing = self.worst(stores, setups, guess, step, spent=1 if i == 0 else 0)
                 if not found:
-                    offset = (passing + failing) / 2 - far.moved * share
+                    offset = (passing + failing) / 2 - moved * share
                 found.append((ramp(related), (passing + failing) / 2))
                 found_tables["setup"][i][j] = passing
                 found_tables["setup_span"][i][j] = passing - failing
-                kept, lost = self.search(keeps, -failing, step)
+                kept, lost = self.worst(keeps, holds, -failing, step)
                 found_tables["hold"][i][j] = kept
                 found_tables["hold_span"][i][j] = kept - lost
         return found_tables

@@ -31,8 +31,8 @@ PARAMETERS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg1
 VDD = 3.3
 
 # transient runs of the current characteriser at tt; a change in the runs shows up here
-RUNS = {"INV_X1": 26, "CFGLAT": 316, "RMUX2": 436, "BUF_X2": 26, "CFGDFF": 328, "INV_X4": 26, "RMUX4": 918,
-        "XSW2": 667}
+RUNS = {"INV_X1": 26, "CFGLAT": 316, "RMUX2": 474, "BUF_X2": 26, "CFGDFF": 352, "INV_X4": 26, "RMUX4": 994,
+        "XSW2": 705}
 
 
 def spec(cell):
@@ -506,7 +506,7 @@ class Latch(Table):
         self.result = {"constraints": []}
         self.answer = answer
 
-    def capture(self, group, new, related_slew, constrained_slew, lead=None, width=None, low=False):
+    def capture(self, group, new, related_slew, constrained_slew, lead=None, width=None, low=False, seen=None):
         return self.answer(new, lead, width)
 
 
@@ -520,6 +520,29 @@ def test_search_refuses_a_failing_start(part, args):
 def test_search_refuses_a_start_without_a_node_move(part, args):
     with pytest.raises(CharacteriseError, match="does not store"):
         Latch(lambda new, lead, width: Capture(True, 0.0, None)).part(part, args)
+
+
+class Mux(Table):
+    """RMUX2 whose select is stored from a lead that depends on A0, with the storage node moving at a given time."""
+
+    def __init__(self, boundaries, moves):
+        super().__init__("RMUX2", None)
+        self.vdd = VDD
+        self.boundaries, self.moves = boundaries, moves
+
+    def capture(self, group, new, related_slew, constrained_slew, lead=None, width=None, low=False, seen=None):
+        level = seen.values["A0"]
+        return Capture(lead >= self.boundaries[level], 0.0, self.moves[level])
+
+
+@pytest.mark.parametrize("moves", [{0: 0.3, 1: 0.2}, {0: 0.2, 1: 0.3}])
+def test_window_takes_the_worse_state_at_every_point_in_either_order(moves):
+    # A0 = 1 needs the longer setup, and so A0 = 0 the longer hold, whichever node moves first
+    tables = Mux({0: 0.25, 1: 0.31}, moves).part("window", (0, 0))
+    for i in range(3):
+        for j in range(3):
+            assert tables["setup"][i][j] - tables["setup_span"][i][j] < 0.31 <= tables["setup"][i][j]
+            assert tables["hold"][i][j] - tables["hold_span"][i][j] <= -0.25 < tables["hold"][i][j]
 
 
 def test_search_refuses_an_unbracketed_boundary():

@@ -125,8 +125,9 @@ def test_rmux4_setup_is_longer_while_y_rises(tmp_path):
     assert figures, line
     table = table_entry_ps(TYPICAL, "RMUX4", "S1", "WE", "setup_falling", "fall_constraint", 2, 2)
     assert figures["s1_setup_table_ps"] == pytest.approx(table, rel=PRINTED)
-    assert figures["s1_setup_short_frac"] == pytest.approx((figures["s1_setup_ps"] - table) / figures["s1_setup_ps"],
-                                                           rel=PRINTED * 10)
+    # the need is printed to 0.01 ps, so the shortfall is compared in ps
+    assert figures["s1_setup_short_frac"] * figures["s1_setup_ps"] == pytest.approx(figures["s1_setup_ps"] - table,
+                                                                                   abs=0.01)
 
     def change(text):
         sources = "\n".join(lines_of(text, name) for name in ("va0", "va1", "va2", "va3"))

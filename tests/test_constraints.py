@@ -7,9 +7,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from ixrowdecks.characterise import (RESOLUTION_NS, SEARCH_RUNS, CharacteriseError, Characteriser, Wave,
-                                     check_spec, extrapolate, greatest_energy, leakage_states, next_argument,
-                                     pin_capacitance, quiet_states, ramp, storage_groups, widest)
+from ixrowdecks.characterise import (CLOCK_REST_NS, RESOLUTION_NS, SEARCH_RUNS, SLEWS, CharacteriseError,
+                                     Characteriser, Wave, check_spec, extrapolate, follows, greatest_energy,
+                                     leakage_states, next_argument, pin_capacitance, quiet_states, ramp,
+                                     storage_groups, widest, window_states)
+from ixrowdecks.verilog import Library, _pins
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells" / "ixrow33.json"
@@ -80,6 +82,109 @@ def test_search_stops_at_its_resolution():
     assert passing - failing <= RESOLUTION_NS
 
 
+def test_search_from_a_known_failure():
+    experiment, calls = counted(0.3)
+    passing, failing = Searcher().search(experiment, None, 0.02, fails=[0.25])
+    assert calls[0] == pytest.approx(0.27)
+    assert failing < 0.3 <= passing
+    assert passing - failing <= RESOLUTION_NS or len(calls) == SEARCH_RUNS
+
+
+# the worst over several conditions
+
+def conditioned(boundaries):
+    calls = []
+
+    def experiment(value, condition):
+        calls.append((value, condition))
+        return value >= boundaries[condition]
+    return experiment, calls
+
+
+@pytest.mark.parametrize("order", [["early", "late"], ["late", "early"]])
+def test_worst_takes_the_later_boundary_in_either_order(order):
+    experiment, calls = conditioned({"early": 0.2, "late": 0.3})
+    conditions = list(order)
+    passing, failing = Searcher().worst(experiment, conditions, 0.25, 0.02)
+    assert failing < 0.3 <= passing
+    assert any(each == "late" and value == passing for value, each in calls)
+    assert any(each == "early" and 0.2 <= value <= passing for value, each in calls)
+
+    # the condition that needed more is searched first from then on
+    assert conditions == ["late", "early"]
+
+
+@pytest.mark.parametrize("order", [["early", "middle", "late"], ["late", "early", "middle"],
+                                   ["middle", "late", "early"]])
+def test_worst_of_three_in_any_order(order):
+    boundaries = {"early": 0.2, "middle": 0.25, "late": 0.3}
+    experiment, calls = conditioned(boundaries)
+    passing, failing = Searcher().worst(experiment, list(order), 0.22, 0.02)
+    assert failing < 0.3 <= passing
+
+    # every condition was run and held at or below the passing end
+    for condition, boundary in boundaries.items():
+        assert any(each == condition and boundary <= value <= passing for value, each in calls)
+
+
+def test_worst_costs_one_run_when_the_first_condition_is_the_worst():
+    experiment, calls = conditioned({"early": 0.2, "late": 0.3})
+    passing, _ = Searcher().worst(experiment, ["late", "early"], 0.28, 0.02)
+    assert [call for call in calls if call[1] == "early"] == [(passing, "early")]
+
+
+def test_worst_refuses_an_unbracketed_second_condition():
+    experiment, _ = conditioned({"early": 0.2, "late": 5.0})
+    with pytest.raises(CharacteriseError, match="not bracketed"):
+        Searcher().worst(experiment, ["early", "late"], 0.2, 0.01)
+
+
+# side states of the write window
+
+def test_follows_gives_the_sense():
+    assert follows("(A0&!IQ)|(A1&IQ)", {"A0": 0, "A1": 1}, "IQ") == 1
+    assert follows("(A0&!IQ)|(A1&IQ)", {"A0": 1, "A1": 0}, "IQ") == -1
+    assert follows("(A0&!IQ)|(A1&IQ)", {"A0": 1, "A1": 1}, "IQ") == 0
+
+
+def test_window_states_of_a_mux_rise_and_fall():
+    rmux = spec("RMUX2")
+    states = window_states(rmux, rmux["latch"], rmux["inputs"])
+    assert [(state.output, state.values, state.low) for state in states] == \
+        [("Y", {"A0": 0, "A1": 1}, False), ("Y", {"A0": 1, "A1": 0}, True)]
+
+
+@pytest.mark.parametrize("index, follow, complement", [
+    # the first stage: both pairs steered the same way
+    (0, {"A0": 0, "A1": 1, "A2": 0, "A3": 1}, {"A0": 1, "A1": 0, "A2": 1, "A3": 0}),
+    # the second stage: both inputs of each pair on the same side
+    (1, {"A0": 0, "A1": 0, "A2": 1, "A3": 1}, {"A0": 1, "A1": 1, "A2": 0, "A3": 0})])
+def test_window_states_of_the_four_input_mux_move_every_pair(index, follow, complement):
+    rmux = spec("RMUX4")
+    group = rmux["latches"][index]
+    states = window_states(rmux, group, rmux["inputs"])
+    assert len(states) == 2
+    for state, data in zip(states, (follow, complement)):
+        assert {pin: state.values[pin] for pin in data} == data
+    assert [state.low for state in states] == [False, True]
+
+
+def test_window_states_of_the_switch_and_the_storage_cells():
+    switch = spec("XSW2")
+    states = window_states(switch, switch["latch"], switch["inputs"])
+    assert [(state.output, state.values) for state in states] == [("YA", {"A": 0, "B": 1}), ("YA", {"A": 1, "B": 0})]
+    for cell, key in (("CFGLAT", "latch"), ("CFGDFF", "flip_flop")):
+        group = spec(cell)[key]
+        assert [(state.output, state.values, state.low) for state in
+                window_states(spec(cell), group, spec(cell)["inputs"])] == [("Q", {}, False)]
+
+
+def test_window_states_refuse_a_bit_that_no_output_shows():
+    hidden = dict(spec("CFGLAT"), outputs={"Q": "0"})
+    with pytest.raises(CharacteriseError, match="no output shows IQ"):
+        window_states(hidden, hidden["latch"], hidden["inputs"])
+
+
 def test_extrapolate_at_half_the_slope():
     assert extrapolate([(0.1, 0.2)], 2.0) == pytest.approx(0.2)
     assert extrapolate([(0.1, 0.2), (0.5, 0.3)], 1.3) == pytest.approx(0.3 + 0.5 * 0.25 * 0.8)
@@ -111,6 +216,19 @@ def test_greatest_energy_adds_both_edges_in_either_order():
     first, second = ("first", (0.05, 0.01)), ("second", (0.02, 0.07))
     assert greatest_energy([first, second]) == second
     assert greatest_energy([second, first]) == second
+
+
+# the flip-flop's hold rests against the least low pulse of CLK
+
+@pytest.mark.parametrize("path", sorted((ROOT / "views" / "lib").glob("ixrow33_*.lib")), ids=lambda path: path.stem)
+def test_every_hold_rest_is_a_legal_low_pulse(path):
+    library = Library(path)
+    cell = next(group for group in library.group.children("cell") if group.args == ["CFGDFF"])
+    timing = next(timing for timing in _pins(library, cell)["CLK"].children("timing")
+                  if timing.attributes.get("timing_type") == "min_pulse_width")
+    table = library.table(timing.children("fall_constraint")[0])
+    for slew, least in zip(table.indexes[0], table.values[0]):
+        assert ramp(SLEWS[1]) / 2 + min(CLOCK_REST_NS) + ramp(slew) / 2 > least
 
 
 # quiet states for input energy

@@ -129,8 +129,8 @@ module RMUX2 (A0, A1, S, WE, Y);
     (A1 => Y) = (0.258906, 0.296409);
     if (WE) (S => Y) = (0.490141, 0.560019);
     (posedge WE => (Y : S)) = (0.489559, 0.579465);
-    $setuphold(negedge WE, posedge S, 0.220903, -0.213854, notifier, , , delayed_WE, delayed_S);
-    $setuphold(negedge WE, negedge S, 0.185337, -0.180584, notifier, , , delayed_WE, delayed_S);
+    $setuphold(negedge WE, posedge S, 0.233583, -0.214476, notifier, , , delayed_WE, delayed_S);
+    $setuphold(negedge WE, negedge S, 0.192962, -0.180683, notifier, , , delayed_WE, delayed_S);
     $width(posedge WE, 0.220688, 0, notifier);
   endspecify
 endmodule
@@ -149,7 +149,7 @@ module CFGDFF (D, CLK, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.519075, 0.432003);
-    $setuphold(posedge CLK, posedge D, 0.0677385, -0.0637929, notifier, , , delayed_CLK, delayed_D);
+    $setuphold(posedge CLK, posedge D, 0.0677385, -0.0634103, notifier, , , delayed_CLK, delayed_D);
     $setuphold(posedge CLK, negedge D, 0.0159416, -0.00956401, notifier, , , delayed_CLK, delayed_D);
     $width(posedge CLK, 0.244373, 0, notifier);
     $width(negedge CLK, 0.327264, 0, notifier);
@@ -206,10 +206,10 @@ module RMUX4 (A0, A1, A2, A3, S0, S1, WE, Y);
     if (WE) (S0 => Y) = (0.701075, 0.814342);
     if (WE) (S1 => Y) = (0.527358, 0.572573);
     (posedge WE => (Y : (A0 & ~S1 & ~S0) | (A1 & ~S1 & S0) | (A2 & S1 & ~S0) | (A3 & S1 & S0))) = (0.723123, 0.822554);
-    $setuphold(negedge WE, posedge S0, 0.261984, -0.250802, notifier_IQ0, , , delayed_WE, delayed_S0);
-    $setuphold(negedge WE, negedge S0, 0.275444, -0.272553, notifier_IQ0, , , delayed_WE, delayed_S0);
-    $setuphold(negedge WE, posedge S1, 0.228007, -0.220116, notifier_IQ1, , , delayed_WE, delayed_S1);
-    $setuphold(negedge WE, negedge S1, 0.207124, -0.200611, notifier_IQ1, , , delayed_WE, delayed_S1);
+    $setuphold(negedge WE, posedge S0, 0.275839, -0.250635, notifier_IQ0, , , delayed_WE, delayed_S0);
+    $setuphold(negedge WE, negedge S0, 0.291793, -0.270705, notifier_IQ0, , , delayed_WE, delayed_S0);
+    $setuphold(negedge WE, posedge S1, 0.243001, -0.220407, notifier_IQ1, , , delayed_WE, delayed_S1);
+    $setuphold(negedge WE, negedge S1, 0.220884, -0.199932, notifier_IQ1, , , delayed_WE, delayed_S1);
     $width(posedge WE, 0.301553, 0, notifier_IQ0);
     $width(posedge WE, 0.301553, 0, notifier_IQ1);
   endspecify
@@ -237,8 +237,8 @@ module XSW2 (A, B, S, WE, YA, YB);
     (B => YB) = (0.26981, 0.307378);
     if (WE) (S => YB) = (0.580357, 0.670504);
     (posedge WE => (YB : S)) = (0.582888, 0.690361);
-    $setuphold(negedge WE, posedge S, 0.285151, -0.278297, notifier, , , delayed_WE, delayed_S);
-    $setuphold(negedge WE, negedge S, 0.275597, -0.268531, notifier, , , delayed_WE, delayed_S);
+    $setuphold(negedge WE, posedge S, 0.285151, -0.275942, notifier, , , delayed_WE, delayed_S);
+    $setuphold(negedge WE, negedge S, 0.275597, -0.248709, notifier, , , delayed_WE, delayed_S);
     $width(posedge WE, 0.322342, 0, notifier);
   endspecify
 endmodule

@@ -195,7 +195,7 @@ hold path of a group is captured by the other clock, or when a slack is negative
 | Corner | cfg_clk setup | cfg_clk hold | cfg_we setup | cfg_we hold |
 |---|---|---|---|---|
 | tt | 40.415 ns | 0.339 ns | 29.252 ns | 10.454 ns |
-| ss | 40.596 ns | 0.517 ns | 28.839 ns | 10.677 ns |
+| ss | 40.596 ns | 0.516 ns | 28.839 ns | 10.677 ns |
 | ff | 40.317 ns | 0.240 ns | 29.474 ns | 10.329 ns |
 
 At every corner the worst chain hold path (chain7 to chain8) is also the worst one into cfg_clk, and the worst
