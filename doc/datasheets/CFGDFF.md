@@ -12,9 +12,9 @@ Every figure below comes from the run of its corner.
 
 | Corner | Supply and temperature | Liberty | Leakage states | Run |
 |---|---|---|---|---|
-| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/CFGDFF.json | `make characterise` at 64bd6ff |
-| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/CFGDFF.json | `make characterise` at 64bd6ff |
-| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/CFGDFF.json | `make characterise` at 64bd6ff |
+| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/CFGDFF.json | `make characterise` at bb799a9 |
+| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/CFGDFF.json | `make characterise` at bb799a9 |
+| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/CFGDFF.json | `make characterise` at bb799a9 |
 
 ## Ports
 
@@ -53,10 +53,10 @@ Rise and fall are the edges of the constrained pin, so a pulse width under rise 
 | Check | Pin | Reference | Corner | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
 | setup_rising | D | CLK | tt | 67.7 | 15.9 |
-| hold_rising | D | CLK | tt | -63.8 | -9.56 |
+| hold_rising | D | CLK | tt | -63.4 | -9.56 |
 | min_pulse_width | CLK | CLK | tt | 244 | 327 |
 | setup_rising | D | CLK | ss | 113 | 15.6 |
-| hold_rising | D | CLK | ss | -104 | -6.78 |
+| hold_rising | D | CLK | ss | -100 | -6.55 |
 | min_pulse_width | CLK | CLK | ss | 374 | 435 |
 | setup_rising | D | CLK | ff | 46.1 | 20.1 |
 | hold_rising | D | CLK | ff | -44.1 | -13.8 |

@@ -12,9 +12,9 @@ Every figure below comes from the run of its corner.
 
 | Corner | Supply and temperature | Liberty | Leakage states | Run |
 |---|---|---|---|---|
-| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/RMUX2.json | `make characterise` at 64bd6ff |
-| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/RMUX2.json | `make characterise` at 64bd6ff |
-| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/RMUX2.json | `make characterise` at 64bd6ff |
+| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/RMUX2.json | `make characterise` at bb799a9 |
+| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/RMUX2.json | `make characterise` at bb799a9 |
+| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/RMUX2.json | `make characterise` at bb799a9 |
 
 ## Ports
 
@@ -69,14 +69,14 @@ Rise and fall are the edges of the constrained pin, so a pulse width under rise 
 
 | Check | Pin | Reference | Corner | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
-| setup_falling | S | WE | tt | 221 | 185 |
+| setup_falling | S | WE | tt | 234 | 193 |
 | hold_falling | S | WE | tt | -214 | -181 |
 | min_pulse_width | WE | WE | tt | 221 |  |
-| setup_falling | S | WE | ss | 317 | 287 |
-| hold_falling | S | WE | ss | -308 | -277 |
+| setup_falling | S | WE | ss | 328 | 301 |
+| hold_falling | S | WE | ss | -308 | -278 |
 | min_pulse_width | WE | WE | ss | 356 |  |
-| setup_falling | S | WE | ff | 167 | 137 |
-| hold_falling | S | WE | ff | -163 | -132 |
+| setup_falling | S | WE | ff | 172 | 142 |
+| hold_falling | S | WE | ff | -164 | -133 |
 | min_pulse_width | WE | WE | ff | 150 |  |
 
 ## Energy

@@ -12,9 +12,9 @@ Every figure below comes from the run of its corner.
 
 | Corner | Supply and temperature | Liberty | Leakage states | Run |
 |---|---|---|---|---|
-| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/RMUX4.json | `make characterise` at 64bd6ff |
-| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/RMUX4.json | `make characterise` at 64bd6ff |
-| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/RMUX4.json | `make characterise` at 64bd6ff |
+| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/RMUX4.json | `make characterise` at bb799a9 |
+| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/RMUX4.json | `make characterise` at bb799a9 |
+| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/RMUX4.json | `make characterise` at bb799a9 |
 
 ## Ports
 
@@ -90,20 +90,20 @@ Rise and fall are the edges of the constrained pin, so a pulse width under rise 
 
 | Check | Pin | Reference | Corner | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
-| setup_falling | S0 | WE | tt | 262 | 275 |
-| hold_falling | S0 | WE | tt | -251 | -273 |
-| setup_falling | S1 | WE | tt | 228 | 207 |
-| hold_falling | S1 | WE | tt | -220 | -201 |
+| setup_falling | S0 | WE | tt | 276 | 292 |
+| hold_falling | S0 | WE | tt | -251 | -271 |
+| setup_falling | S1 | WE | tt | 243 | 221 |
+| hold_falling | S1 | WE | tt | -220 | -200 |
 | min_pulse_width | WE | WE | tt | 302 |  |
-| setup_falling | S0 | WE | ss | 366 | 449 |
-| hold_falling | S0 | WE | ss | -357 | -426 |
-| setup_falling | S1 | WE | ss | 329 | 315 |
-| hold_falling | S1 | WE | ss | -318 | -312 |
+| setup_falling | S0 | WE | ss | 383 | 472 |
+| hold_falling | S0 | WE | ss | -357 | -423 |
+| setup_falling | S1 | WE | ss | 342 | 338 |
+| hold_falling | S1 | WE | ss | -318 | -313 |
 | min_pulse_width | WE | WE | ss | 506 |  |
-| setup_falling | S0 | WE | ff | 200 | 203 |
-| hold_falling | S0 | WE | ff | -192 | -194 |
-| setup_falling | S1 | WE | ff | 172 | 150 |
-| hold_falling | S1 | WE | ff | -168 | -144 |
+| setup_falling | S0 | WE | ff | 211 | 209 |
+| hold_falling | S0 | WE | ff | -192 | -193 |
+| setup_falling | S1 | WE | ff | 179 | 160 |
+| hold_falling | S1 | WE | ff | -167 | -145 |
 | min_pulse_width | WE | WE | ff | 208 |  |
 
 ## Energy

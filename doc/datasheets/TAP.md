@@ -12,6 +12,6 @@ Every figure below comes from the run of its corner.
 
 | Corner | Supply and temperature | Liberty | Run |
 |---|---|---|---|
-| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | `make characterise` at 64bd6ff |
-| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | `make characterise` at 64bd6ff |
-| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | `make characterise` at 64bd6ff |
+| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | `make characterise` at bb799a9 |
+| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | `make characterise` at bb799a9 |
+| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | `make characterise` at bb799a9 |

@@ -12,9 +12,9 @@ Every figure below comes from the run of its corner.
 
 | Corner | Supply and temperature | Liberty | Leakage states | Run |
 |---|---|---|---|---|
-| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/XSW2.json | `make characterise` at 64bd6ff |
-| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/XSW2.json | `make characterise` at 64bd6ff |
-| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/XSW2.json | `make characterise` at 64bd6ff |
+| tt | 3.3 V, 25 C | views/lib/ixrow33_tt_3p30V_25C.lib | build/char/tt/XSW2.json | `make characterise` at bb799a9 |
+| ss | 3.0 V, 125 C | views/lib/ixrow33_ss_3p00V_125C.lib | build/char/ss/XSW2.json | `make characterise` at bb799a9 |
+| ff | 3.6 V, -40 C | views/lib/ixrow33_ff_3p60V_m40C.lib | build/char/ff/XSW2.json | `make characterise` at bb799a9 |
 
 ## Ports
 
@@ -86,13 +86,13 @@ Rise and fall are the edges of the constrained pin, so a pulse width under rise 
 | Check | Pin | Reference | Corner | Rise (ps) | Fall (ps) |
 |---|---|---|---|---|---|
 | setup_falling | S | WE | tt | 285 | 276 |
-| hold_falling | S | WE | tt | -278 | -269 |
+| hold_falling | S | WE | tt | -276 | -249 |
 | min_pulse_width | WE | WE | tt | 322 |  |
 | setup_falling | S | WE | ss | 418 | 421 |
-| hold_falling | S | WE | ss | -396 | -414 |
+| hold_falling | S | WE | ss | -392 | -386 |
 | min_pulse_width | WE | WE | ss | 467 |  |
 | setup_falling | S | WE | ff | 218 | 199 |
-| hold_falling | S | WE | ff | -212 | -193 |
+| hold_falling | S | WE | ff | -211 | -179 |
 | min_pulse_width | WE | WE | ff | 215 |  |
 
 ## Energy
