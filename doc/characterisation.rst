@@ -184,20 +184,8 @@ corner      2919, 2943, 2893       390
 
 RMUX2 has 24 states in 20 conditions, since the stored select cannot be seen while WE is low and A0 equals A1.
 RMUX4 has 320 states in 184 conditions for the same reason. The counts of XSW2 and CFGDFF differ by corner
-because their constraint searches take different numbers of runs. The time that characterisation and the whole CI take
-is given under CI time below.
-
-CI time
--------
-
-The clean-clone ``.ci/run`` of commit 5adcac3 on the machine's eight cores took 2,312 s in all and ended
-SIGNOFF OPEN on the rows of ``signoff/pending``. Its stages took 1,151 s (characterisation at tt, ss and ff),
-729 s (tests, one pytest a file, eight at once), 67 s (tile) and the rest for the venvs, views, decks and
-sign-off. The run before it, of commit ea2bdb0, failed signoff's rebuilt check, because the leakage states of
-RMUX4 followed the order in which the workers finished, so the committed Liberty and a fresh one listed the
-same conditions in another order. The characteriser now keeps the order of the parts. The committed Liberty
-was written again from the characterisation of the figures above with its states put in that order, and the
-same step on that run's results gives the same files byte for byte.
+because their constraint searches take different numbers of runs. The output limits of the same
+characterisation are below, and the time that characterisation and the whole CI take is given under CI time.
 
 ==========  ==============  ==============  ==============  ===============
 Output      max_transition  max_transition  max_transition  max_capacitance
@@ -213,6 +201,14 @@ RMUX4 Y     1.03 ns         1.5 ns          0.706 ns        0.0926 pF
 XSW2 YA     1.02 ns         1.5 ns          0.703 ns        0.0939 pF
 XSW2 YB     1.02 ns         1.5 ns          0.705 ns        0.0934 pF
 ==========  ==============  ==============  ==============  ===============
+
+CI time
+-------
+
+The clean-clone ``.ci/run`` of commit bf48027 on the machine's eight cores, with an empty HOME, took 2,648 s
+in all (242 minutes of user and 6 of system time) and ended SIGNOFF OPEN on the rows of ``signoff/pending``.
+Its stages took 1,274 s (characterisation at tt, ss and ff), 856 s (tests, one pytest a file, eight at once),
+249 s (sign-off), 87 s (tile), 80 s (venvs), 75 s (decks) and 27 s (cells and views).
 
 Second measurements
 -------------------
